@@ -1,0 +1,81 @@
+startup - whole circuit from a 100 us supply ramp on both ranges
+* =============================================================================
+* startup.sp - oscillation start after the supply ramp
+* =============================================================================
+.include $ROOT/spice/osc_trim.spice
+.include $ROOT/spice/cap_array.spice
+.include $ROOT/spice/cal_logic_io.spice
+.include $ROOT/spice/willow_tick.spice
+.include $ROOT/spice/wireload.spice
+.model cal_logic_sim d_cosim simulation="$ROOT/build/logic/willow_logic.so"
+
+.param edge   = 2n
+.param t_ramp = 100u
+.param t_en   = 110u
+.csparam half_vdd = {vdd/2}
+.csparam vdd_c    = {vdd}
+.csparam t_ramp_c = {t_ramp}
+
+* -----------------------------------------------------------------------------
+* Supply and host
+* -----------------------------------------------------------------------------
+vvdd  vdd   0 pwl(0 0 {t_ramp} {vdd})
+vload vddl  0 {vdd}
+ven   en_s  0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd})
+vrng  rng_s 0 0
+ren   en_s  en      1k
+rrng  rng_s range   1k
+rreq  cal_req 0     1k
+rtwin twin    0     1k
+
+* -----------------------------------------------------------------------------
+* IP and its load
+* -----------------------------------------------------------------------------
+xdut en range cal_req twin clk trim8 trim7 trim6 trim5 trim4 trim3 trim2
++ trim1 trim0 done vdd 0 willow_tick
+xclk_load clk_out clk vddl 0 sg13g2_buf_1
+cclk clk 0 20f
+
+.control
+set num_threads=1
+save v(clk)
+
+* the start is the first of ten periods within 5% of the tenth
+let range_hi = 0
+while range_hi <= 1
+  if range_hi = 0
+    alter vrng pwl = [ 0 0 ]
+    tran 100n 800u
+  else
+    alter vrng pwl = [ 0 0 110u 0 110.002u $&vdd_c ]
+    tran 20n 350u
+  end
+  meas tran t_last when v(clk)=$&half_vdd rise=12
+  meas tran t_prev when v(clk)=$&half_vdd rise=11
+  let settled = t_last - t_prev
+  let k = 1
+  let t_start = -1
+  while k <= 10
+    let k1 = k + 1
+    meas tran t_k  when v(clk)=$&half_vdd rise=$&k
+    meas tran t_k1 when v(clk)=$&half_vdd rise=$&k1
+    if abs((t_k1 - t_k) / settled - 1) < 0.05
+      let t_start = (t_k - t_ramp_c) * 1e6
+      break
+    end
+    let k = k + 1
+  end
+  if t_start < 0
+    echo "startup: no settled period within ten edges"
+    quit 1
+  end
+  if range_hi = 0
+    echo "t_start_slow_us = $&t_start"
+  else
+    echo "t_start_fast_us = $&t_start"
+  end
+  let range_hi = range_hi + 1
+end
+rusage totaltime
+.endc
+.end

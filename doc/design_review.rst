@@ -1,0 +1,133 @@
+=============================
+willow-tick design review
+=============================
+
+1 Scope
+=======
+
+The plan was reviewed by reading and calculation before the first circuit was
+drawn, and again later from a second reading of the plan and the
+specification. Each finding below names the failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. A run named
+here is a bench of ``signoff/willow_tick.toml`` unless it is marked as a test
+of ``make test``.
+
+2 Findings
+==========
+
+The table below lists every finding with its present state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With TWIN read through a synchroniser, each decision misses the next
+       TWIN edge and the calibration takes 100 to 123 CLK periods at tt.
+     - high
+     - The window gate starts and ends the charge on TWIN edges of either
+       polarity; the flip starts on the first CLK rising edge after the
+       window; auto-zero overlaps the charge; strobe on the falling edge.
+     - ``cal_periods`` of calibrate_slow and calibrate_fast at every corner;
+       the Icarus logic testbench sweeps CAL_REQ and TWIN phases on both
+       ranges (54 to 63 periods).
+   * - R2
+     - The logic arms just after a TWIN edge, takes the remaining half phase
+       as its window and clears a bit that should stay set.
+     - high
+     - The gate owns the window. The logic proceeds on the gate's own flag
+       and never reads a synchronised TWIN.
+     - The logic testbench checks that every charge spans exactly one TWIN
+       half; calibrate_slow and calibrate_fast.
+   * - R3
+     - A Schmitt trigger starved at the oscillator current moves its trip
+       points by n kT/q ln 8 when the current rises eight times.
+     - high
+     - The trip points come from two threshold comparators whose load
+       current is the same on both ranges, so they do not move. Only the
+       charge and discharge sources switch. The comparator delay does not
+       scale, so the fast range takes nine units instead of eight
+       (design note 3).
+     - osc_period prints ``range_ratio_0_pct`` and ``range_ratio_511_pct``
+       at every corner; calibrate_fast.
+   * - R4
+     - A span of 2.0 times C_base leaves no room for the parasitics of the
+       timing node, and the slow range ends 2.2% fast at ff, 70 C, 1.08 V.
+     - medium
+     - The array spans 2.7 times C_base and every parasitic of the timing
+       node is simulated with the core.
+     - osc_period prints ``trim_span`` and the untrimmed frequency at every
+       corner.
+   * - R5
+     - V0 follows R and C while Vbias1 follows the supply, so plate B starts
+       below VSS at ff, bcs, 70 C, 1.08 V.
+     - medium
+     - VB1 and VB2 come from a PTAT copy through an rppd string, so
+       V0/VB1 depends on R and C alone.
+     - tdc_null prints ``b_min_mv`` and ``a_max_mv`` at every corner.
+   * - R6
+     - Auto-zero on VB2 stores the offset 0.35 V away from the decision
+       level.
+     - medium
+     - Auto-zero during the charge with both inputs on VB1; plate B reaches
+       the comparator only in the compare phase.
+     - tdc_null (``offset_mv``, ``null_error_pct``); comparator_loop
+       (``phase_margin_deg``).
+   * - R7
+     - A RANGE change during a search restores DONE high for the other range.
+     - medium
+     - A RANGE change during a calibration restarts it on the new range; a
+       RANGE change after DONE clears DONE and keeps TRIM.
+     - Logic testbench cases "RANGE change during a calibration restarts it"
+       and "RANGE change after DONE clears DONE and keeps TRIM".
+   * - R8
+     - A 10 us CAL_REQ pulse is sampled by a 30.5 us clock and lost.
+     - low
+     - The CAL_REQ edge is captured by a flop clocked by CAL_REQ itself.
+     - Logic testbench: 20 ns requests in both CLK halves.
+   * - R9
+     - The trim range covers process, supply and temperature but not
+       mismatch of the reference, mirrors and comparators, so a slow part
+       at the slowest corner could sit at TRIM = 0 and miss.
+     - medium
+     - Not closed. At tt the untrimmed slow range runs 64% fast, so the
+       margin is large there; the corner figures and the model's mismatch
+       terms at every corner are still to come.
+     - osc_period at every corner; the model (not built yet).
+   * - R10
+     - A window-length check that counts CLK edges discards a valid window
+       of a slow part again and again, so DONE never rises.
+     - medium
+     - The window-length check is not built. When it is, a window is
+       discarded only if it holds no CLK edge of either polarity, and the
+       calibration aborts after a fixed number of discarded windows.
+     - signoff/pending.
+   * - R11
+     - DONE returns high after a recalibration that timed out, and reads
+       high right after a request.
+     - medium
+     - DONE is cleared asynchronously when the request edge is captured; a
+       timeout restores TRIM and leaves DONE low.
+     - Logic testbench: "DONE reads low 1 ns after a request" and both
+       timeout cases.
+   * - R12
+     - CAL_REQ and a RANGE change within one CLK period: the request starts
+       a calibration that the RANGE change aborts, so DONE never rises.
+     - medium
+     - A RANGE change during a calibration restarts it on the new range
+       instead of aborting.
+     - Logic testbench: "RANGE change during a calibration restarts it".
+       The case of both changes on the same CLK edge has no case of its own
+       yet.
+   * - R13
+     - No configuration checks the drawn core, so a missing via in the
+       array passes every schematic row.
+     - medium
+     - The drawn core gets a configuration of kind analog, and both
+       calibration benches take the netlist extracted in the same run.
+     - Not built yet; listed in signoff/pending.
