@@ -49,8 +49,9 @@ Vsen   sen_src 0 PWL(0 0 {t_sen_on} 0 {t_sen_on+t_edge} {vdd} {t_sen_off} {vdd} 
 Rsen   sen_src sen 1k
 
 Xref   en vpg vpc vdd 0 ptat_ref
+Xsb    vpg vpc vpgs vpcs vdd 0 sense_bias
 
-* Three banks and the divider's own 16 units make 40 unit loads on VPG and VPC.
+* Three banks stand for the unit loads on VPG and VPC.
 Vload  load 0 {v_out}
 Xbank1 vpg vpc load vdd consumer_bank
 Xbank2 vpg vpc load vdd consumer_bank
@@ -60,7 +61,7 @@ Xbank3 vpg vpc load vdd consumer_bank
 * Divider under test
 * -----------------------------------------------------------------------------
 Vdiv   vdd div_vdd 0
-Xdiv   sen vpg vpc vb1 vb2 div_vdd 0 bias_divider
+Xdiv   sen vpgs vpcs vb1 vb2 div_vdd 0 bias_divider
 
 * -----------------------------------------------------------------------------
 * Measurements

@@ -9,7 +9,7 @@ LOGIC_DIR := build/logic
 LOGIC_SO  := $(LOGIC_DIR)/willow_logic.so
 LOGIC_RTL := rtl/willow_logic.v rtl/cal_logic.sv
 
-.PHONY: logic logic-test
+.PHONY: logic logic-test logic-bench
 
 logic: $(LOGIC_SO)
 
@@ -25,3 +25,9 @@ $(LOGIC_SO): $(LOGIC_RTL)
 
 logic-test: $(LOGIC_SO)
 	$(PYTHON) -m pytest -q tests/test_logic.py
+
+# self-checking bench, as the sign-off runs it
+logic-bench:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/tb_cal_logic.vvp tests/logic/tb_cal_logic.sv rtl/cal_logic.sv
+	vvp -n $(LOGIC_DIR)/tb_cal_logic.vvp

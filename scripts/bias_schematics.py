@@ -12,7 +12,7 @@ GENERATOR = "scripts/bias_schematics.py"
 # -----------------------------------------------------------------------------
 # ptat_ref
 # -----------------------------------------------------------------------------
-R1_SEGMENTS = 68
+R1_SEGMENTS = 8
 
 
 def ptat_ref(path):
@@ -41,14 +41,13 @@ def ptat_ref(path):
            "so M1 stays saturated; eight repeats of M2 set m = 8")
 
     # resistor
-    s.section(-200, -540, "R1, 68 bars of rppd")
+    s.section(-200, -540, "R1, 8 bars of rppd")
     nodes = ["r1_top"] + [f"r1_{k}" for k in range(1, R1_SEGMENTS)] + ["r1_end"]
     for k in range(R1_SEGMENTS):
-        row, column = divmod(k, 17)
-        s.rppd(f"R1_{k + 1}", -100 + 90 * column, -440 + 110 * row,
-               nodes[k], nodes[k + 1], "0.5e-6", "100e-6")
-    s.text(-200, -40, "0.5u x 100u bar: 200 squares at minimum width; 68 bars (13,600 squares, "
-           "3.46 MOhm) give I_U = 20 nA at 27 C")
+        s.rppd(f"R1_{k + 1}", -100 + 90 * k, -440,
+               nodes[k], nodes[k + 1], "0.5e-6", "850e-6")
+    s.text(-200, -40, "0.5u x 850u bar, folded in layout: 1,700 squares at minimum width; "
+           "8 bars (13,600 squares, 3.46 MOhm) give I_U = 20 nA at 27 C")
 
     # cascode bias
     s.section(-200, 20, "Cascode bias")
@@ -85,9 +84,9 @@ def ptat_ref(path):
 # -----------------------------------------------------------------------------
 # bias_divider
 # -----------------------------------------------------------------------------
-# Interleave of the 60 string bars along the row, mirrored about the centre;
+# Interleave of the 20 string bars along the row, mirrored about the centre;
 # L marks a bar below VB2, U a bar between VB2 and VB1.
-HALF = "ULUUULUULUULUUULUULUULUUULUULU"
+HALF = "ULUULUUULU"
 ORDER = HALF + HALF[::-1]
 
 
@@ -130,9 +129,9 @@ def bias_divider(path):
            "Both use 0.5u length because short PMOS leak more with SEN low")
 
     # string
-    s.section(-200, -160, "Tap string, 60 equal bars")
-    upper = ["VB1"] + [f"upper{k}" for k in range(1, 42)] + ["VB2"]
-    lower = ["VB2"] + [f"lower{k}" for k in range(1, 18)] + ["VSS"]
+    s.section(-200, -160, "Tap string, 20 equal bars")
+    upper = ["VB1"] + [f"upper{k}" for k in range(1, 14)] + ["VB2"]
+    lower = ["VB2"] + [f"lower{k}" for k in range(1, 6)] + ["VSS"]
     upper_index = 0
     lower_index = 0
     for position, kind in enumerate(ORDER):
@@ -147,9 +146,9 @@ def bias_divider(path):
             plus, minus = lower[lower_index], lower[lower_index + 1]
             lower_index += 1
             name = f"RL_{lower_index}"
-        s.rppd(name, x, y, plus, minus, "0.5e-6", "51.5e-6")
-    s.text(-200, 280, "0.5u x 51.5u bar: 42 above VB2 and 18 below set VB2 = 0.3 VB1; "
-           "60 bars (1.58 MOhm) set VB1 = 0.5 V with 16 units")
+        s.rppd(name, x, y, plus, minus, "0.5e-6", "154.5e-6")
+    s.text(-200, 280, "0.5u x 154.5u bar: 14 above VB2 and 6 below set VB2 = 0.3 VB1; "
+           "20 bars (1.58 MOhm) set VB1 = 0.5 V with 16 units")
     s.text(-200, 300, "placed in the drawn order, mirrored about the centre, "
            "so both groups share one centroid")
 

@@ -14,7 +14,8 @@ Xbuf_rng RNGA RANGE VDD VSS sg13g2_buf_1
 * Bias
 * -----------------------------------------------------------------------------
 Xref ENA VPG VPC VDD VSS ptat_ref
-Xdiv SEN VPG VPC VB1 VB2 VDD VSS bias_divider
+Xsb  VPG VPC VPGS VPCS VDD VSS sense_bias
+Xdiv SEN VPGS VPCS VB1 VB2 VDD VSS bias_divider
 
 * -----------------------------------------------------------------------------
 * Oscillator with trim array
@@ -25,8 +26,8 @@ Xosc RNGA TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLK VPG VPC
 * -----------------------------------------------------------------------------
 * Dual-slope converter and comparator
 * -----------------------------------------------------------------------------
-Xtdc SEN RNGA CHG FLIP CMP RST VPG VPC VB1 VB2 PLB VDD VSS tdc
-Xcmp SEN AZ CMP STB VB1 PLB DEC VPG VPC VDD VSS comparator
+Xtdc SEN RNGA CHG FLIP CMP RST VPGS VPCS VB1 VB2 PLB VDD VSS tdc
+Xcmp SEN AZ CMP STB VB1 PLB DEC VPGS VPCS VDD VSS comparator
 
 * -----------------------------------------------------------------------------
 * Calibration logic with its kit-cell interface

@@ -205,195 +205,75 @@ T {MST cuts the sources of seven units and MSM the cascodes of nine.} -200 -240 
 T {At SEN rise the channels of the first group fill while those of the second partly empty, so their charge on VPG largely cancels (under 1 mV, against 8 to 10 mV for either group alone)} -200 -220 0 0 0.2 0.2 {}
 T {MST: 4u/0.5u, under 0.3 mV drop at 140 nA. MSM: 1u/0.5u. Both use 0.5u length because short PMOS leak more with SEN low} -200 -200 0 0 0.2 0.2 {}
 L 4 -200 -130 400 -130 {}
-T {Tap string, 60 equal bars} -200 -160 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} -100 -60 0 0 {name=RU_1 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Tap string, 20 equal bars} -200 -160 0 0 0.35 0.35 {}
+C {sg13g2_pr/rppd.sym} -100 -60 0 0 {name=RU_1 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -90 0 1 {name=l145 lab=VB1}
 C {lab_pin.sym} -100 -30 0 1 {name=l146 lab=upper1}
-C {sg13g2_pr/rppd.sym} -20 -60 0 0 {name=RL_1 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -20 -60 0 0 {name=RL_1 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -20 -90 0 1 {name=l147 lab=VB2}
 C {lab_pin.sym} -20 -30 0 1 {name=l148 lab=lower1}
-C {sg13g2_pr/rppd.sym} 60 -60 0 0 {name=RU_2 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 -60 0 0 {name=RU_2 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 -90 0 1 {name=l149 lab=upper1}
 C {lab_pin.sym} 60 -30 0 1 {name=l150 lab=upper2}
-C {sg13g2_pr/rppd.sym} 140 -60 0 0 {name=RU_3 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 140 -60 0 0 {name=RU_3 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 -90 0 1 {name=l151 lab=upper2}
 C {lab_pin.sym} 140 -30 0 1 {name=l152 lab=upper3}
-C {sg13g2_pr/rppd.sym} 220 -60 0 0 {name=RU_4 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 -90 0 1 {name=l153 lab=upper3}
-C {lab_pin.sym} 220 -30 0 1 {name=l154 lab=upper4}
-C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=RL_2 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -90 0 1 {name=l155 lab=lower1}
-C {lab_pin.sym} 300 -30 0 1 {name=l156 lab=lower2}
-C {sg13g2_pr/rppd.sym} 380 -60 0 0 {name=RU_5 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 -60 0 0 {name=RL_2 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 -90 0 1 {name=l153 lab=lower1}
+C {lab_pin.sym} 220 -30 0 1 {name=l154 lab=lower2}
+C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=RU_4 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -90 0 1 {name=l155 lab=upper3}
+C {lab_pin.sym} 300 -30 0 1 {name=l156 lab=upper4}
+C {sg13g2_pr/rppd.sym} 380 -60 0 0 {name=RU_5 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 380 -90 0 1 {name=l157 lab=upper4}
 C {lab_pin.sym} 380 -30 0 1 {name=l158 lab=upper5}
-C {sg13g2_pr/rppd.sym} 460 -60 0 0 {name=RU_6 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 -60 0 0 {name=RU_6 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 -90 0 1 {name=l159 lab=upper5}
 C {lab_pin.sym} 460 -30 0 1 {name=l160 lab=upper6}
-C {sg13g2_pr/rppd.sym} 540 -60 0 0 {name=RL_3 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 540 -60 0 0 {name=RL_3 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 540 -90 0 1 {name=l161 lab=lower2}
 C {lab_pin.sym} 540 -30 0 1 {name=l162 lab=lower3}
-C {sg13g2_pr/rppd.sym} 620 -60 0 0 {name=RU_7 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 -60 0 0 {name=RU_7 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -90 0 1 {name=l163 lab=upper6}
 C {lab_pin.sym} 620 -30 0 1 {name=l164 lab=upper7}
-C {sg13g2_pr/rppd.sym} 700 -60 0 0 {name=RU_8 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -60 0 0 {name=RU_8 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -90 0 1 {name=l165 lab=upper7}
 C {lab_pin.sym} 700 -30 0 1 {name=l166 lab=upper8}
-C {sg13g2_pr/rppd.sym} 780 -60 0 0 {name=RL_4 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 -60 0 0 {name=RL_4 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -90 0 1 {name=l167 lab=lower3}
 C {lab_pin.sym} 780 -30 0 1 {name=l168 lab=lower4}
-C {sg13g2_pr/rppd.sym} 860 -60 0 0 {name=RU_9 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 860 -60 0 0 {name=RU_9 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 -90 0 1 {name=l169 lab=upper8}
 C {lab_pin.sym} 860 -30 0 1 {name=l170 lab=upper9}
-C {sg13g2_pr/rppd.sym} 940 -60 0 0 {name=RU_10 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 940 -60 0 0 {name=RU_10 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 -90 0 1 {name=l171 lab=upper9}
 C {lab_pin.sym} 940 -30 0 1 {name=l172 lab=upper10}
-C {sg13g2_pr/rppd.sym} 1020 -60 0 0 {name=RU_11 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 -60 0 0 {name=RU_11 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 -90 0 1 {name=l173 lab=upper10}
 C {lab_pin.sym} 1020 -30 0 1 {name=l174 lab=upper11}
-C {sg13g2_pr/rppd.sym} 1100 -60 0 0 {name=RL_5 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 -60 0 0 {name=RL_5 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -90 0 1 {name=l175 lab=lower4}
 C {lab_pin.sym} 1100 -30 0 1 {name=l176 lab=lower5}
-C {sg13g2_pr/rppd.sym} 1180 -60 0 0 {name=RU_12 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1180 -60 0 0 {name=RU_12 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 -90 0 1 {name=l177 lab=upper11}
 C {lab_pin.sym} 1180 -30 0 1 {name=l178 lab=upper12}
-C {sg13g2_pr/rppd.sym} 1260 -60 0 0 {name=RU_13 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 -60 0 0 {name=RU_13 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -90 0 1 {name=l179 lab=upper12}
 C {lab_pin.sym} 1260 -30 0 1 {name=l180 lab=upper13}
-C {sg13g2_pr/rppd.sym} 1340 -60 0 0 {name=RL_6 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1340 -60 0 0 {name=RL_6 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1340 -90 0 1 {name=l181 lab=lower5}
-C {lab_pin.sym} 1340 -30 0 1 {name=l182 lab=lower6}
-C {sg13g2_pr/rppd.sym} 1420 -60 0 0 {name=RU_14 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1340 -30 0 1 {name=l182 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1420 -60 0 0 {name=RU_14 w=0.5e-6 l=154.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -90 0 1 {name=l183 lab=upper13}
-C {lab_pin.sym} 1420 -30 0 1 {name=l184 lab=upper14}
-C {sg13g2_pr/rppd.sym} -100 50 0 0 {name=RU_15 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 20 0 1 {name=l185 lab=upper14}
-C {lab_pin.sym} -100 80 0 1 {name=l186 lab=upper15}
-C {sg13g2_pr/rppd.sym} -20 50 0 0 {name=RL_7 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -20 20 0 1 {name=l187 lab=lower6}
-C {lab_pin.sym} -20 80 0 1 {name=l188 lab=lower7}
-C {sg13g2_pr/rppd.sym} 60 50 0 0 {name=RU_16 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 60 20 0 1 {name=l189 lab=upper15}
-C {lab_pin.sym} 60 80 0 1 {name=l190 lab=upper16}
-C {sg13g2_pr/rppd.sym} 140 50 0 0 {name=RU_17 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 140 20 0 1 {name=l191 lab=upper16}
-C {lab_pin.sym} 140 80 0 1 {name=l192 lab=upper17}
-C {sg13g2_pr/rppd.sym} 220 50 0 0 {name=RU_18 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 20 0 1 {name=l193 lab=upper17}
-C {lab_pin.sym} 220 80 0 1 {name=l194 lab=upper18}
-C {sg13g2_pr/rppd.sym} 300 50 0 0 {name=RL_8 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 20 0 1 {name=l195 lab=lower7}
-C {lab_pin.sym} 300 80 0 1 {name=l196 lab=lower8}
-C {sg13g2_pr/rppd.sym} 380 50 0 0 {name=RU_19 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 380 20 0 1 {name=l197 lab=upper18}
-C {lab_pin.sym} 380 80 0 1 {name=l198 lab=upper19}
-C {sg13g2_pr/rppd.sym} 460 50 0 0 {name=RU_20 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 20 0 1 {name=l199 lab=upper19}
-C {lab_pin.sym} 460 80 0 1 {name=l200 lab=upper20}
-C {sg13g2_pr/rppd.sym} 540 50 0 0 {name=RL_9 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 540 20 0 1 {name=l201 lab=lower8}
-C {lab_pin.sym} 540 80 0 1 {name=l202 lab=lower9}
-C {sg13g2_pr/rppd.sym} 620 50 0 0 {name=RU_21 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 20 0 1 {name=l203 lab=upper20}
-C {lab_pin.sym} 620 80 0 1 {name=l204 lab=upper21}
-C {sg13g2_pr/rppd.sym} 700 50 0 0 {name=RU_22 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 20 0 1 {name=l205 lab=upper21}
-C {lab_pin.sym} 700 80 0 1 {name=l206 lab=upper22}
-C {sg13g2_pr/rppd.sym} 780 50 0 0 {name=RL_10 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 20 0 1 {name=l207 lab=lower9}
-C {lab_pin.sym} 780 80 0 1 {name=l208 lab=lower10}
-C {sg13g2_pr/rppd.sym} 860 50 0 0 {name=RU_23 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 20 0 1 {name=l209 lab=upper22}
-C {lab_pin.sym} 860 80 0 1 {name=l210 lab=upper23}
-C {sg13g2_pr/rppd.sym} 940 50 0 0 {name=RU_24 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 20 0 1 {name=l211 lab=upper23}
-C {lab_pin.sym} 940 80 0 1 {name=l212 lab=upper24}
-C {sg13g2_pr/rppd.sym} 1020 50 0 0 {name=RL_11 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 20 0 1 {name=l213 lab=lower10}
-C {lab_pin.sym} 1020 80 0 1 {name=l214 lab=lower11}
-C {sg13g2_pr/rppd.sym} 1100 50 0 0 {name=RU_25 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 20 0 1 {name=l215 lab=upper24}
-C {lab_pin.sym} 1100 80 0 1 {name=l216 lab=upper25}
-C {sg13g2_pr/rppd.sym} 1180 50 0 0 {name=RU_26 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1180 20 0 1 {name=l217 lab=upper25}
-C {lab_pin.sym} 1180 80 0 1 {name=l218 lab=upper26}
-C {sg13g2_pr/rppd.sym} 1260 50 0 0 {name=RU_27 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 20 0 1 {name=l219 lab=upper26}
-C {lab_pin.sym} 1260 80 0 1 {name=l220 lab=upper27}
-C {sg13g2_pr/rppd.sym} 1340 50 0 0 {name=RL_12 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1340 20 0 1 {name=l221 lab=lower11}
-C {lab_pin.sym} 1340 80 0 1 {name=l222 lab=lower12}
-C {sg13g2_pr/rppd.sym} 1420 50 0 0 {name=RU_28 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1420 20 0 1 {name=l223 lab=upper27}
-C {lab_pin.sym} 1420 80 0 1 {name=l224 lab=upper28}
-C {sg13g2_pr/rppd.sym} -100 160 0 0 {name=RU_29 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 130 0 1 {name=l225 lab=upper28}
-C {lab_pin.sym} -100 190 0 1 {name=l226 lab=upper29}
-C {sg13g2_pr/rppd.sym} -20 160 0 0 {name=RL_13 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -20 130 0 1 {name=l227 lab=lower12}
-C {lab_pin.sym} -20 190 0 1 {name=l228 lab=lower13}
-C {sg13g2_pr/rppd.sym} 60 160 0 0 {name=RU_30 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 60 130 0 1 {name=l229 lab=upper29}
-C {lab_pin.sym} 60 190 0 1 {name=l230 lab=upper30}
-C {sg13g2_pr/rppd.sym} 140 160 0 0 {name=RU_31 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 140 130 0 1 {name=l231 lab=upper30}
-C {lab_pin.sym} 140 190 0 1 {name=l232 lab=upper31}
-C {sg13g2_pr/rppd.sym} 220 160 0 0 {name=RL_14 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 130 0 1 {name=l233 lab=lower13}
-C {lab_pin.sym} 220 190 0 1 {name=l234 lab=lower14}
-C {sg13g2_pr/rppd.sym} 300 160 0 0 {name=RU_32 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 130 0 1 {name=l235 lab=upper31}
-C {lab_pin.sym} 300 190 0 1 {name=l236 lab=upper32}
-C {sg13g2_pr/rppd.sym} 380 160 0 0 {name=RU_33 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 380 130 0 1 {name=l237 lab=upper32}
-C {lab_pin.sym} 380 190 0 1 {name=l238 lab=upper33}
-C {sg13g2_pr/rppd.sym} 460 160 0 0 {name=RU_34 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 130 0 1 {name=l239 lab=upper33}
-C {lab_pin.sym} 460 190 0 1 {name=l240 lab=upper34}
-C {sg13g2_pr/rppd.sym} 540 160 0 0 {name=RL_15 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 540 130 0 1 {name=l241 lab=lower14}
-C {lab_pin.sym} 540 190 0 1 {name=l242 lab=lower15}
-C {sg13g2_pr/rppd.sym} 620 160 0 0 {name=RU_35 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 130 0 1 {name=l243 lab=upper34}
-C {lab_pin.sym} 620 190 0 1 {name=l244 lab=upper35}
-C {sg13g2_pr/rppd.sym} 700 160 0 0 {name=RU_36 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 130 0 1 {name=l245 lab=upper35}
-C {lab_pin.sym} 700 190 0 1 {name=l246 lab=upper36}
-C {sg13g2_pr/rppd.sym} 780 160 0 0 {name=RL_16 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 130 0 1 {name=l247 lab=lower15}
-C {lab_pin.sym} 780 190 0 1 {name=l248 lab=lower16}
-C {sg13g2_pr/rppd.sym} 860 160 0 0 {name=RU_37 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 860 130 0 1 {name=l249 lab=upper36}
-C {lab_pin.sym} 860 190 0 1 {name=l250 lab=upper37}
-C {sg13g2_pr/rppd.sym} 940 160 0 0 {name=RU_38 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 940 130 0 1 {name=l251 lab=upper37}
-C {lab_pin.sym} 940 190 0 1 {name=l252 lab=upper38}
-C {sg13g2_pr/rppd.sym} 1020 160 0 0 {name=RL_17 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1020 130 0 1 {name=l253 lab=lower16}
-C {lab_pin.sym} 1020 190 0 1 {name=l254 lab=lower17}
-C {sg13g2_pr/rppd.sym} 1100 160 0 0 {name=RU_39 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 130 0 1 {name=l255 lab=upper38}
-C {lab_pin.sym} 1100 190 0 1 {name=l256 lab=upper39}
-C {sg13g2_pr/rppd.sym} 1180 160 0 0 {name=RU_40 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1180 130 0 1 {name=l257 lab=upper39}
-C {lab_pin.sym} 1180 190 0 1 {name=l258 lab=upper40}
-C {sg13g2_pr/rppd.sym} 1260 160 0 0 {name=RU_41 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 130 0 1 {name=l259 lab=upper40}
-C {lab_pin.sym} 1260 190 0 1 {name=l260 lab=upper41}
-C {sg13g2_pr/rppd.sym} 1340 160 0 0 {name=RL_18 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1340 130 0 1 {name=l261 lab=lower17}
-C {lab_pin.sym} 1340 190 0 1 {name=l262 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1420 160 0 0 {name=RU_42 w=0.5e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1420 130 0 1 {name=l263 lab=upper41}
-C {lab_pin.sym} 1420 190 0 1 {name=l264 lab=VB2}
-T {0.5u x 51.5u bar: 42 above VB2 and 18 below set VB2 = 0.3 VB1; 60 bars (1.58 MOhm) set VB1 = 0.5 V with 16 units} -200 280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -30 0 1 {name=l184 lab=VB2}
+T {0.5u x 154.5u bar: 14 above VB2 and 6 below set VB2 = 0.3 VB1; 20 bars (1.58 MOhm) set VB1 = 0.5 V with 16 units} -200 280 0 0 0.2 0.2 {}
 T {placed in the drawn order, mirrored about the centre, so both groups share one centroid} -200 300 0 0 0.2 0.2 {}
 L 4 -200 370 400 370 {}
 T {Tap decoupling} -200 340 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} -100 450 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -100 420 0 1 {name=l265 lab=VB1}
-C {lab_pin.sym} -100 480 0 1 {name=l266 lab=VSS}
+C {lab_pin.sym} -100 420 0 1 {name=l185 lab=VB1}
+C {lab_pin.sym} -100 480 0 1 {name=l186 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 450 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 420 0 1 {name=l267 lab=VB2}
-C {lab_pin.sym} 100 480 0 1 {name=l268 lab=VSS}
+C {lab_pin.sym} 100 420 0 1 {name=l187 lab=VB2}
+C {lab_pin.sym} 100 480 0 1 {name=l188 lab=VSS}
 T {18u square, 0.5 pF: filters the taps and settles within 6 us} -200 510 0 0 0.2 0.2 {}

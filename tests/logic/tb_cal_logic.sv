@@ -252,6 +252,12 @@ module tb_cal_logic;
   // ---------------------------------------------------------------------------
   real ratios[5] = '{0.34, 0.5, 0.65, 0.8, 0.95};
   int  worst = 0;
+  int  unknown_outputs = 0;
+
+  task automatic expect_known(input string message);
+    if (!outputs_known()) unknown_outputs++;
+    expect_that(outputs_known(), message);
+  endtask
 
   initial begin
     int periods, code, want, saved;
@@ -260,13 +266,13 @@ module tb_cal_logic;
     begin_case("reset from unknown state");
     #5 EN = 1'b0;
     #5;
-    expect_that(outputs_known(), "an output is X or Z in reset");
+    expect_known("an output is X or Z in reset");
     expect_that(TRIM == Preset && !DONE && phases_idle(), "reset values");
     strict = 1'b1;
     osc_on = 1'b1;
     #1000 EN = 1'b1;
     wait_periods(20);
-    expect_that(outputs_known(), "an output is X or Z after reset");
+    expect_known("an output is X or Z after reset");
     expect_that(TRIM == Preset && !DONE && phases_idle(), "calibration without a request");
     end_case();
 
@@ -424,6 +430,8 @@ module tb_cal_logic;
     end_case();
 
     $display("worst CAL_REQ to DONE: %0d CLK periods (budget %0d)", worst, Budget);
+    $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown_outputs);
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed == 0 ? 0 : 1);
   end
