@@ -6,7 +6,7 @@ calibrate_fast - whole circuit, one calibration on the 262.144 kHz range
 .param target_hz      = 262144
 .param t_req          = 250u
 .param settle_periods = 4
-.param t_step         = 50n
+.param t_step         = 10n
 .include $ROOT/benches/calibrate.inc
 .include $ROOT/benches/measure_calibration.inc
 .end

@@ -6,7 +6,7 @@ calibrate_slow - whole circuit, one calibration on the 32.768 kHz range
 .param target_hz      = 32768
 .param t_req          = 250u
 .param settle_periods = 2
-.param t_step         = 100n
+.param t_step         = 20n
 .include $ROOT/benches/calibrate.inc
 .include $ROOT/benches/measure_calibration.inc
 .end

@@ -7,6 +7,9 @@
 
 .control
 set num_threads=1
+* ngspice drops trtol to 1 when XSPICE devices are present; the logic's
+* d_cosim instance would then set the step of the whole analog circuit
+set xtrtol=7
 save v(clk) v(done) v(cal_req) i(vvdd) v(trim8) v(trim7) v(trim6) v(trim5)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
@@ -73,6 +76,5 @@ echo "freq_error_pct = $&freq_error_pct"
 echo "cal_periods = $&cal_periods"
 echo "power_uw = $&power_uw"
 echo "trim_code = $&trim_code"
-rusage totaltime
 quit 0
 .endc

@@ -46,6 +46,18 @@ rt0  t0_s  t0  1k
 * -----------------------------------------------------------------------------
 xosc rng t8 t7 t6 t5 t4 t3 t2 t1 t0 clk vpg vpc vdd 0 osc_trim
 cw_tnode xosc.tnode 0 40f
+cw_h     xosc.xcore.h     0 1f
+cw_l     xosc.xcore.l     0 1f
+cw_lb    xosc.xcore.lb    0 1f
+cw_q     xosc.xcore.q     0 1f
+cw_qb    xosc.xcore.qb    0 1f
+cw_nq1   xosc.xcore.nq1   0 1f
+cw_nr1   xosc.xcore.nr1   0 1f
+cw_dis   xosc.xcore.dis   0 1f
+cw_psrc  xosc.xcore.psrc  0 1f
+cw_nsnk  xosc.xcore.nsnk  0 1f
+cw_ppark xosc.xcore.ppark 0 1f
+cw_npark xosc.xcore.npark 0 1f
 xclk_load clk_out clk vdd 0 sg13g2_buf_1
 cclk clk 0 20f
 
@@ -71,10 +83,10 @@ foreach range_hi 0 1
     reset
     if $range_hi = 0
       let t_stop = 100e-6 + 9 * (19e-6 + 0.09e-6 * $code)
-      tran 100n $&t_stop
+      tran 10n $&t_stop
     else
       let t_stop = 100e-6 + 9 * (2.4e-6 + 0.011e-6 * $code)
-      tran 20n $&t_stop
+      tran 10n $&t_stop
     end
     meas tran t_a when v(clk)=$&half_vdd rise=2
     meas tran t_b when v(clk)=$&half_vdd rise=5
@@ -95,6 +107,5 @@ echo "range_ratio_0_pct = $&ratio0_pct"
 echo "range_ratio_511_pct = $&ratio511_pct"
 echo "f_untrimmed_slow_khz = $&f0_slow_khz"
 echo "f_untrimmed_fast_khz = $&f0_fast_khz"
-rusage totaltime
 .endc
 .end

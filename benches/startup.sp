@@ -38,6 +38,9 @@ cclk clk 0 20f
 
 .control
 set num_threads=1
+* ngspice drops trtol to 1 when XSPICE devices are present; the logic's
+* d_cosim instance would then set the step of the whole analog circuit
+set xtrtol=7
 save v(clk)
 
 * the start is the first of ten periods within 5% of the tenth
@@ -45,10 +48,10 @@ let range_hi = 0
 while range_hi <= 1
   if range_hi = 0
     alter vrng pwl = [ 0 0 ]
-    tran 100n 800u
+    tran 10n 800u
   else
     alter vrng pwl = [ 0 0 110u 0 110.002u $&vdd_c ]
-    tran 20n 350u
+    tran 10n 350u
   end
   meas tran t_last when v(clk)=$&half_vdd rise=12
   meas tran t_prev when v(clk)=$&half_vdd rise=11
@@ -76,6 +79,5 @@ while range_hi <= 1
   end
   let range_hi = range_hi + 1
 end
-rusage totaltime
 .endc
 .end

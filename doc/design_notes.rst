@@ -48,17 +48,43 @@ A bias node called b1 and the buffer output B1 are one node in SPICE. The
 NMOS sink bias collapsed to 0.1 V and the oscillator stopped. The bias nodes
 are now pb1, pb2 and nb1.
 
-5 Second-order integration stopped on "timestep too small"
-==========================================================
+5 Transient stopped on "timestep too small" at latch flips
+============================================================
 
-With Gear order 2 and a maximum step of 50 ns or more, every bench with the
-kit's PSP devices and nanoampere nodes sooner or later stopped with
-"timestep too small", reported on high-impedance nodes (VPG, mirror_a, EN).
-At 20 ns it still stopped at random points of the calibration. Neither
-rshunt, cshunt, gmin, tighter tolerances nor the series resistance of the
-MIM model changed this. Backward Euler (Gear order 1) ran every case, and its
-period agreed within 0.13% with Gear order 2 at 20 ns. Every bench runs with
-``method=gear maxord=1 reltol=1e-4``.
+The whole-circuit benches stopped with "timestep too small" at random
+points, reported on the timing node or with no node at all. Every stop
+came at a flip of the oscillator latch that the step controller tried to
+cross with a step of 25 to 50 ns. After that step was rejected, ngspice
+never recovered, even at a step of 1e-19 s. A run started from the node
+voltages of the last accepted point crossed the same flip with a 50 ns
+maximum step, so the circuit has no fault there, and the failure depends on
+the integration history. Scratch runs of 400 us on the fast range, each with
+another TWIN phase, showed the rate. With a 50 ns maximum step, 5 of 7 runs
+stopped (Gear order 2, reltol 1e-4, pivrel 0.1), 4 of 7 with the series
+resistance taken out of cap_cmim (diagnostic only), 3 of 7 with Gear order
+1, and 3 of 10 with 1 fF wire loads on the core's internal nodes. itl4,
+trtol, gmin, rshunt, cshunt and decoupling of VPG and VPC only moved the
+stop. With a 20 ns maximum step, 3 of 3 runs finished. The cause inside
+ngspice was not found, so the step limit is a workaround, not a fix.
+
+ngspice also lowers trtol to 1 for the whole circuit whenever an XSPICE
+device is present, so the d_cosim instance of the logic set the time step
+of every analog node. The benches with the logic set ``xtrtol=7``, the
+value that the analog circuit has without it. A 100 ns maximum step on the
+slow range still stopped three benches at tt (startup at 207 us,
+calibrate_slow at 254 us, osc_period at 137 us). With 20 ns on both ranges,
+the first whole sign-off run stopped in 5 of its 19 oscillator runs
+(calibrate_fast and calibrate_slow at fast_hot, startup at tt, calibrate_fast
+at two mismatch samples). With 10 ns, the second whole run finished every
+calibrate_fast and startup run, but calibrate_slow stopped at tt at 1.331 ms
+and at one mismatch sample. osc_period, run alone at every corner with
+10 ns, stopped at slow_cold and fast_hot.
+Because a stop depends on the exact step history, no setting was found that
+finishes every run. The benches keep the settings with the fewest stops:
+10 ns for calibrate_fast, startup and osc_period, and 20 ns for
+calibrate_slow, whose only stop is at fast_hot. The runs that still stop
+are listed in signoff/pending. The core's
+internal nodes carry 1 fF wire-load estimates, as the layout will.
 
 6 The flip current lifts VB1
 ============================
@@ -109,3 +135,22 @@ holds B released from the start of FLIP to the start of RST.
 A first preamplifier with two single-ended halves had no rejection of the
 common-mode step on VB1. It is now an NMOS differential pair with a mirror
 load.
+
+12 Idle array groups had floating bottom plates
+================================================
+
+An array group whose trim bit was low left its bottom plate held only by
+the leakage of its switch, so the plate swung with the timing node around a
+level that leakage set. Each group now has a minimum PMOS keeper, gated by
+its own trim bit, that ties the idle plate to the timing node. The group
+then holds no charge, and only the keeper's and switch's junctions load the
+timing node.
+
+13 ngspice ended with a segmentation fault after the last figure
+=================================================================
+
+One calibrate_slow run at tt printed every figure and then ended with
+signal 11, which voids the run. The only command after the figures was
+``rusage totaltime``. It was removed from every bench, and the CPU time
+of a bench is taken from outside ngspice with ``/usr/bin/time``.
+

@@ -95,9 +95,11 @@ The table below lists every finding with its present state.
        mismatch of the reference, mirrors and comparators, so a slow part
        at the slowest corner could sit at TRIM = 0 and miss.
      - medium
-     - Not closed. At tt the untrimmed slow range runs 64% fast, so the
-       margin is large there; the corner figures and the model's mismatch
-       terms at every corner are still to come.
+     - Not closed. At tt the untrimmed slow range runs at 52.4 kHz, 60%
+       above the target (osc_period, schematic), so the margin is large
+       there. The rule with mismatch terms and the model's mismatch terms at
+       every corner are still to come (signoff/pending,
+       trim_range_mismatch).
      - osc_period at every corner; the model (not built yet).
    * - R10
      - A window-length check that counts CLK edges discards a valid window
@@ -106,7 +108,7 @@ The table below lists every finding with its present state.
      - The window-length check is not built. When it is, a window is
        discarded only if it holds no CLK edge of either polarity, and the
        calibration aborts after a fixed number of discarded windows.
-     - signoff/pending.
+     - signoff/pending (window_length_check).
    * - R11
      - DONE returns high after a recalibration that timed out, and reads
        high right after a request.
@@ -123,11 +125,12 @@ The table below lists every finding with its present state.
        instead of aborting.
      - Logic testbench: "RANGE change during a calibration restarts it".
        The case of both changes on the same CLK edge has no case of its own
-       yet.
+       yet (signoff/pending, range_same_edge).
    * - R13
      - No configuration checks the drawn core, so a missing via in the
        array passes every schematic row.
      - medium
      - The drawn core gets a configuration of kind analog, and both
        calibration benches take the netlist extracted in the same run.
-     - Not built yet; listed in signoff/pending.
+     - Not built yet; listed in signoff/pending (osc_trim_layout,
+       osc_trim_analog, fault_layout).

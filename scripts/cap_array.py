@@ -9,6 +9,8 @@ BITS        = 9
 UNIT_SIDE   = "1.3e-6"                      # 2.74 fF with the fringe term
 SWITCH_W    = ["0.15u", "0.15u", "0.15u", "0.15u", "0.3u", "0.3u", "0.6u", "0.6u", "1u"]
 SWITCH_L    = "0.13u"
+KEEPER_W    = "0.15u"                        # only holds an idle bottom plate
+KEEPER_L    = "0.13u"
 
 
 def netlist():
@@ -18,13 +20,15 @@ def netlist():
         "* cap_array.spice - 9-bit binary trim array, typed out by",
         "* scripts/cap_array.py; edit the script, not this file",
         "* " + "=" * 77,
-        f".subckt cap_array TNODE {trims} VSS",
+        f".subckt cap_array TNODE {trims} VDD VSS",
     ]
     for bit in reversed(range(BITS)):
         bottom = f"BOT{bit}"
         lines.append(f"* bit {bit}: {2 ** bit} units")
         lines.append(f"XMsw{bit} {bottom} TRIM{bit} VSS VSS sg13_lv_nmos "
                      f"w={SWITCH_W[bit]} l={SWITCH_L} ng=1 m=1")
+        lines.append(f"XMkp{bit} {bottom} TRIM{bit} TNODE VDD sg13_lv_pmos "
+                     f"w={KEEPER_W} l={KEEPER_L} ng=1 m=1")
         for unit in range(2 ** bit):
             lines.append(f"XC{bit}_{unit} TNODE {bottom} cap_cmim "
                          f"w={UNIT_SIDE} l={UNIT_SIDE} m=1")

@@ -2,9 +2,10 @@
 * cap_array.spice - 9-bit binary trim array, typed out by
 * scripts/cap_array.py; edit the script, not this file
 * =============================================================================
-.subckt cap_array TNODE TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS
+.subckt cap_array TNODE TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 * bit 8: 256 units
 XMsw8 BOT8 TRIM8 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMkp8 BOT8 TRIM8 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC8_0 TNODE BOT8 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_1 TNODE BOT8 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_2 TNODE BOT8 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -263,6 +264,7 @@ XC8_254 TNODE BOT8 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_255 TNODE BOT8 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 7: 128 units
 XMsw7 BOT7 TRIM7 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMkp7 BOT7 TRIM7 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC7_0 TNODE BOT7 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_1 TNODE BOT7 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_2 TNODE BOT7 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -393,6 +395,7 @@ XC7_126 TNODE BOT7 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_127 TNODE BOT7 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 6: 64 units
 XMsw6 BOT6 TRIM6 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMkp6 BOT6 TRIM6 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC6_0 TNODE BOT6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC6_1 TNODE BOT6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC6_2 TNODE BOT6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -459,6 +462,7 @@ XC6_62 TNODE BOT6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC6_63 TNODE BOT6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 5: 32 units
 XMsw5 BOT5 TRIM5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMkp5 BOT5 TRIM5 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC5_0 TNODE BOT5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC5_1 TNODE BOT5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC5_2 TNODE BOT5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -493,6 +497,7 @@ XC5_30 TNODE BOT5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC5_31 TNODE BOT5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 4: 16 units
 XMsw4 BOT4 TRIM4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMkp4 BOT4 TRIM4 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC4_0 TNODE BOT4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC4_1 TNODE BOT4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC4_2 TNODE BOT4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -511,6 +516,7 @@ XC4_14 TNODE BOT4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC4_15 TNODE BOT4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 3: 8 units
 XMsw3 BOT3 TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMkp3 BOT3 TRIM3 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC3_0 TNODE BOT3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC3_1 TNODE BOT3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC3_2 TNODE BOT3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -521,15 +527,18 @@ XC3_6 TNODE BOT3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC3_7 TNODE BOT3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 2: 4 units
 XMsw2 BOT2 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMkp2 BOT2 TRIM2 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC2_0 TNODE BOT2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC2_1 TNODE BOT2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC2_2 TNODE BOT2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC2_3 TNODE BOT2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 1: 2 units
 XMsw1 BOT1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMkp1 BOT1 TRIM1 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC1_0 TNODE BOT1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC1_1 TNODE BOT1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 0: 1 units
 XMsw0 BOT0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMkp0 BOT0 TRIM0 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC0_0 TNODE BOT0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 .ends cap_array

@@ -7,6 +7,19 @@
 
 * timing node: top plates of 511 units and the base capacitor
 cw_tnode  xdut.xosc.tnode     0 40f
+* local routes inside the oscillator core, about 12 um each
+cw_h      xdut.xosc.xcore.h      0 1f
+cw_l      xdut.xosc.xcore.l      0 1f
+cw_lb     xdut.xosc.xcore.lb     0 1f
+cw_q      xdut.xosc.xcore.q      0 1f
+cw_qb     xdut.xosc.xcore.qb     0 1f
+cw_nq1    xdut.xosc.xcore.nq1    0 1f
+cw_nr1    xdut.xosc.xcore.nr1    0 1f
+cw_dis    xdut.xosc.xcore.dis    0 1f
+cw_psrc   xdut.xosc.xcore.psrc   0 1f
+cw_nsnk   xdut.xosc.xcore.nsnk   0 1f
+cw_ppark  xdut.xosc.xcore.ppark  0 1f
+cw_npark  xdut.xosc.xcore.npark  0 1f
 * bias lines running to every block
 cw_vpg    xdut.vpg            0 25f
 cw_vpc    xdut.vpc            0 25f
