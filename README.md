@@ -32,7 +32,10 @@ oscillator and the static logic draw current.
 
 All figures below come from ngspice runs of the schematic netlists, with
 junction areas and the wire-load estimates of `spice/wireload.spice`; no
-layout is drawn yet. The runs are the benches of `signoff/willow_tick.toml`,
+layout is drawn yet. Every figure in the first two tables was printed by one
+run of `.ci/run` on a clean clone of commit 7f428b8: `signoff run` whole for
+the rows, and `signoff sim` for the block benches. The column "Run" names
+the bench of `signoff/willow_tick.toml` inside that run. The benches run
 at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V,
 70 C). "Stops" means that ngspice ended the run with "timestep too small"
 (design note 5), so the run gave no figure; these are listed in
