@@ -14,8 +14,8 @@ LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
                 --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist clean
-all: netlist logic
+.PHONY: all netlist simulator clean
+all: netlist logic simulator
 
 include rtl/logic.mk
 
@@ -26,6 +26,17 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem $(XSCHEM_FLAGS) -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
+# -----------------------------------------------------------------------------
+# Simulator workaround, loaded by ngspice after the kit's PSP103
+# -----------------------------------------------------------------------------
+GUARD := $(BUILD)/simulator/psp_guard.osdi
+
+simulator: $(GUARD)
+
+$(GUARD): simulator/psp_guard.c
+	@mkdir -p $(@D)
+	$(CC) -O2 -fPIC -shared -Wall -Wextra -Werror -o $@ $< -ldl
+
 clean:
 	rm -rf $(BUILD)
 
@@ -33,5 +44,5 @@ clean:
 # Tests
 # -----------------------------------------------------------------------------
 .PHONY: test
-test: netlist logic
+test: netlist logic simulator
 	$(PYTHON) -m pytest -q tests

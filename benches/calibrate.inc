@@ -1,7 +1,7 @@
 * =============================================================================
 * calibrate.inc - whole-circuit calibration, shared by both ranges
 * =============================================================================
-* The including deck sets range_hi, target_hz, t_req and settle_periods.
+* The including deck sets range_hi, target_hz, settle_periods and t_max.
 
 * -----------------------------------------------------------------------------
 * Cells above the leaves
@@ -22,20 +22,20 @@
 .param edge      = 2n
 .param t_target  = {1/target_hz}
 .param t_int     = {floor(2*t_target/host_tick+0.5)*host_tick}
-.param t_ramp    = 100u
-.param t_en      = 110u
-.param t_twin    = 137.3u
+.param t_en      = 5u
+.param t_req     = 130u
+.param t_twin    = 17.3u
 .csparam half_vdd     = {vdd/2}
 .csparam vdd_c        = {vdd}
 .csparam target_c     = {target_hz}
 .csparam t_target_c   = {t_target}
 .csparam settle_c     = {settle_periods}
-.csparam t_step_c     = {t_step}
+.csparam t_max_c      = {t_max}
 
 * -----------------------------------------------------------------------------
 * Supply and host
 * -----------------------------------------------------------------------------
-vvdd  vdd   0 pwl(0 0 {t_ramp} {vdd})
+vvdd  vdd   0 {vdd}
 vload vddl  0 {vdd}
 ven   en_s  0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd})
 vrng  rng_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd*range_hi})

@@ -4,9 +4,8 @@ calibrate_fast - whole circuit, one calibration on the 262.144 kHz range
 * =============================================================================
 .param range_hi       = 1
 .param target_hz      = 262144
-.param t_req          = 250u
 .param settle_periods = 4
-.param t_step         = 10n
+.param t_max          = 1u
 .include $ROOT/benches/calibrate.inc
 .include $ROOT/benches/measure_calibration.inc
 .end

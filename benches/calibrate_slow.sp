@@ -4,9 +4,8 @@ calibrate_slow - whole circuit, one calibration on the 32.768 kHz range
 * =============================================================================
 .param range_hi       = 0
 .param target_hz      = 32768
-.param t_req          = 250u
 .param settle_periods = 2
-.param t_step         = 20n
+.param t_max          = 1u
 .include $ROOT/benches/calibrate.inc
 .include $ROOT/benches/measure_calibration.inc
 .end

@@ -2,7 +2,7 @@
 * measure_calibration.inc - calibration figures from one transient
 * =============================================================================
 * Needs v(clk), v(done), v(cal_req), i(vvdd), v(trim8) .. v(trim0) and the
-* csparams half_vdd, vdd_c, target_c, t_target_c, t_step_c and settle_c. Every measure
+* csparams half_vdd, vdd_c, target_c, t_target_c, t_max_c and settle_c. Every measure
 * starts from -1, so one that fails leaves a value that quits the run.
 
 .control
@@ -15,8 +15,8 @@ save v(clk) v(done) v(cal_req) i(vvdd) v(trim8) v(trim7) v(trim6) v(trim5)
 
 * run to DONE, then long enough to measure
 stop when v(done) > $&half_vdd
-tran $&t_step_c 6m
-let t_stop = time[length(time)-1] + (settle_c + 12) * t_target_c
+tran 10n 6m 0 $&t_max_c
+let t_stop = time[length(time)-1] + (settle_c + 10) * t_target_c
 delete all
 stop when time > $&t_stop
 resume

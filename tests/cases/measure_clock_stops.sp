@@ -7,7 +7,7 @@ measure_clock_stops - the clock stops at DONE, so the measure must fail
 .csparam vdd_c      = 1.2
 .csparam target_c   = 32768
 .csparam t_target_c = 30.5176u
-.csparam t_step_c   = 100n
+.csparam t_max_c    = 100n
 .csparam settle_c   = 2
 
 vvdd    vdd     0 1.2

@@ -10,7 +10,7 @@ measure_known - calibration measures on signals with a known answer
 .csparam vdd_c      = 1.2
 .csparam target_c   = 32768
 .csparam t_target_c = 30.5176u
-.csparam t_step_c   = 100n
+.csparam t_max_c    = 100n
 .csparam settle_c   = 2
 
 vvdd    vdd     0 1.2

@@ -7,7 +7,7 @@ measure_no_done - DONE never rises, so the measure must fail
 .csparam vdd_c      = 1.2
 .csparam target_c   = 32768
 .csparam t_target_c = 30.5176u
-.csparam t_step_c   = 1u
+.csparam t_max_c    = 1u
 .csparam settle_c   = 2
 
 vvdd    vdd     0 1.2
