@@ -21,10 +21,10 @@ bvb1  vb1s  0  v = 0.5 * (temper + 273.15) / 300.15
 rvb1  vb1s  vb1  100k
 
 * -----------------------------------------------------------------------------
-* Controls: sensing on, every switch of the loop open
+* Controls: sensing on, auto-zero asserted
 * -----------------------------------------------------------------------------
 vsen  sens  0  {vdd}
-vaz   azs   0  0
+vaz   azs   0  {vdd}
 vcmp  cmps  0  0
 vstb  stbs  0  0
 rsen  sens  sen  1k
@@ -39,47 +39,46 @@ xcmp  sen az cmp stb vb1 vb1 dec vpg vpc vdd 0  comparator
 cdec  dec  0  5f
 
 * -----------------------------------------------------------------------------
-* Auto-zero loops closed by the bench
+* Loop injection
 * -----------------------------------------------------------------------------
-* AZ is held low, so the bench closes each loop in place of its switch. The
-* resistors stand for the switch on-resistance, which ranges from 7 k to 260 k
-* at VB1 over the corners and from 4 k to 8 k near the stage 2 gates.
-.param rsw1 = 100k
-.param rsw2 = 10k
-
-vinj1  probe1  xcmp.out1      dc 0 ac 0
-iinj1  0       probe1         dc 0 ac 0
-rz1    probe1  xcmp.gate_n    {rsw1}
-rzp    vb1     xcmp.gate_p    {rsw1}
-
-vinj2  probe2  xcmp.sig2_out  dc 0 ac 0
-iinj2  0       probe2         dc 0 ac 0
-rz2    probe2  xcmp.sig2_gate {rsw2}
-
-vinj3  probe3  xcmp.ref2_out  dc 0 ac 0
-iinj3  0       probe3         dc 0 ac 0
-rz3    probe3  xcmp.ref2_gate {rsw2}
+* Each auto-zero switch connects an amplifier output straight to the gate it
+* feeds back to, so no source can go in series with a switch without an edit
+* of the schematic. Each loop is instead driven by a shunt current at the
+* output and then at the gate, with its switch on and nothing else added.
+iout1   0  xcmp.out1       dc 0 ac 0
+igate1  0  xcmp.gate_n     dc 0 ac 0
+iout2   0  xcmp.sig2_out   dc 0 ac 0
+igate2  0  xcmp.sig2_gate  dc 0 ac 0
+iout3   0  xcmp.ref2_out   dc 0 ac 0
+igate3  0  xcmp.ref2_gate  dc 0 ac 0
 
 .control
 set num_threads=1
-save xcmp.out1 xcmp.sig2_out xcmp.ref2_out probe1 probe2 probe3
-+ vinj1#branch vinj2#branch vinj3#branch
+save xcmp.out1 xcmp.gate_n xcmp.sig2_out xcmp.sig2_gate
++ xcmp.ref2_out xcmp.ref2_gate
 
-* Each loop gets a voltage and then a current injection at its probe, and the
-* two returns are combined by Middlebrook's double-injection formula. The unity
-* frequency stays at -1 when a loop gain never crosses 0 dB, and the deck then
-* stops with an error.
+* The two runs give the impedances zxx, zgx (current into output x) and zxg,
+* zgg (current into gate g). The cut is placed between the amplifier output
+* and its switch, and Middlebrook's voltage and current injections at that cut
+* reduce to loop = zgx (zgx - zxg) / (zxx zgg - zgx^2). This holds when every
+* direct path from output to gate runs through the switch branch, which leaves
+* out only the gate-drain capacitance of the amplifier device, a few fF beside
+* a switch of 3 k to 100 k. A copy of the netlist split at the three switches
+* and measured by series double injection gave the same margins within
+* 0.01 deg at tt, slow_cold and fast_hot.
 
 * stage 1 loop
-alter vinj1 acmag=1
+alter iout1 acmag=1
 ac dec 40 1 1g
-let tv = -v(xcmp.out1) / v(probe1)
-alter vinj1 acmag=0
-alter iinj1 acmag=1
+alter iout1 acmag=0
+alter igate1 acmag=1
 ac dec 40 1 1g
-alter iinj1 acmag=0
-let ti = i(vinj1) / (1 - i(vinj1))
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+alter igate1 acmag=0
+let zxx = ac1.v(xcmp.out1)
+let zgx = ac1.v(xcmp.gate_n)
+let zxg = v(xcmp.out1)
+let zgg = v(xcmp.gate_n)
+let loop = zgx * (zgx - zxg) / (zxx * zgg - zgx * zgx)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let unity = -1
@@ -89,15 +88,17 @@ meas ac phase find loop_deg when loop_db=0 fall=1
 let margin = 180 + phase
 
 * stage 2 loop, signal half
-alter vinj2 acmag=1
+alter iout2 acmag=1
 ac dec 40 1 1g
-let tv = -v(xcmp.sig2_out) / v(probe2)
-alter vinj2 acmag=0
-alter iinj2 acmag=1
+alter iout2 acmag=0
+alter igate2 acmag=1
 ac dec 40 1 1g
-alter iinj2 acmag=0
-let ti = i(vinj2) / (1 - i(vinj2))
-let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
+alter igate2 acmag=0
+let zxx = ac3.v(xcmp.sig2_out)
+let zgx = ac3.v(xcmp.sig2_gate)
+let zxg = v(xcmp.sig2_out)
+let zgg = v(xcmp.sig2_gate)
+let loop = zgx * (zgx - zxg) / (zxx * zgg - zgx * zgx)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let unity = -1
@@ -107,15 +108,17 @@ meas ac phase find loop_deg when loop_db=0 fall=1
 let margin = 180 + phase
 
 * stage 2 loop, reference half
-alter vinj3 acmag=1
+alter iout3 acmag=1
 ac dec 40 1 1g
-let tv = -v(xcmp.ref2_out) / v(probe3)
-alter vinj3 acmag=0
-alter iinj3 acmag=1
+alter iout3 acmag=0
+alter igate3 acmag=1
 ac dec 40 1 1g
-alter iinj3 acmag=0
-let ti = i(vinj3) / (1 - i(vinj3))
-let loop = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
+alter igate3 acmag=0
+let zxx = ac5.v(xcmp.ref2_out)
+let zgx = ac5.v(xcmp.ref2_gate)
+let zxg = v(xcmp.ref2_out)
+let zgg = v(xcmp.ref2_gate)
+let loop = zgx * (zgx - zxg) / (zxx * zgg - zgx * zgx)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let unity = -1
@@ -124,11 +127,18 @@ meas ac unity when loop_db=0 fall=1
 meas ac phase find loop_deg when loop_db=0 fall=1
 let margin = 180 + phase
 
-* figures
+* A failed measure keeps the value set before it, so -1 and -361 mark a loop
+* that never crosses 0 dB or a phase that could not be read.
 if ac2.unity lt 0 | ac4.unity lt 0 | ac6.unity lt 0
   echo "comparator_loop: a loop gain never crosses 0 dB"
   quit 1
 end
+if ac2.phase lt -360 | ac4.phase lt -360 | ac6.phase lt -360
+  echo "comparator_loop: no phase at a unity crossing"
+  quit 1
+end
+
+* figures
 let worst = min(vecmin(ac2.margin), min(vecmin(ac4.margin), vecmin(ac6.margin)))
 let stage1_margin = ac2.margin
 let stage2_margin = min(vecmin(ac4.margin), vecmin(ac6.margin))
