@@ -22,6 +22,7 @@
 .param edge      = 2n
 .param t_target  = {1/target_hz}
 .param t_int     = {floor(2*t_target/host_tick+0.5)*host_tick}
+.param t_ramp    = 2u
 .param t_en      = 5u
 .param t_req     = 130u
 .param t_twin    = 17.3u
@@ -35,7 +36,9 @@
 * -----------------------------------------------------------------------------
 * Supply and host
 * -----------------------------------------------------------------------------
-vvdd  vdd   0 {vdd}
+* A short ramp in place of a DC supply, because the operating point with
+* the supply up and EN low fails to converge at slow_cold and fast_hot.
+vvdd  vdd   0 pwl(0 0 {t_ramp} {vdd})
 vload vddl  0 {vdd}
 ven   en_s  0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd})
 vrng  rng_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd*range_hi})

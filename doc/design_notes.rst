@@ -83,8 +83,9 @@ Because a stop depends on the exact step history, no setting was found that
 finishes every run. The benches keep the settings with the fewest stops:
 10 ns for calibrate_fast, startup and osc_period, and 20 ns for
 calibrate_slow, whose only stop is at fast_hot. The runs that still stop
-are listed in signoff/pending. The core's
-internal nodes carry 1 fF wire-load estimates, as the layout will.
+were listed in signoff/pending. The core's
+internal nodes carry 1 fF wire-load estimates, as the layout will. Note 14
+replaces the step limits with a guard on the MOS model.
 
 6 The flip current lifts VB1
 ============================
@@ -154,3 +155,88 @@ signal 11, which voids the run. The only command after the figures was
 ``rusage totaltime``. It was removed from every bench, and the CPU time
 of a bench is taken from outside ngspice with ``/usr/bin/time``.
 
+
+14 Simulator set-up: PSP103 guard and chgtol
+============================================
+
+The stops of note 5 begin when a latch flip is tried with a large step. The
+Newton iterates of the latch nodes run far outside the rails, the kit's
+PSP103 (an OSDI model with no voltage limiting) returns NaN, and ngspice-45
+starts every smaller retry of an OSDI device from that last iterate, so the
+run never recovers. Runs with a large step that do finish are wrong, because
+their latches settle in the flipped state early.
+
+The benches now load ``simulator/psp_guard.c``, built into
+``build/simulator/psp_guard.osdi`` and loaded by ngspice after the kit's
+``psp103.osdi``. It is a simulator workaround and no part of the IP. It
+patches the kit's PSP103 descriptor in place so that
+
+* the model is evaluated at node voltages clamped to -1.0 to 2.5 V, and the
+  evaluation then reports limiting, so a clamped iterate is never accepted;
+* the first solve after a rejected time step is linearised at each device's
+  last accepted solution.
+
+Its constructor stops ngspice when psp103.osdi is not yet loaded or when the
+descriptor does not have the OSDI 0.4 layout it was written for.
+
+The guard alone does not make the period independent of the step. With the
+default chgtol (1e-14 C) the truncation-error control ignores the fF nodes
+of the core. The figures below come from the core alone (osc_trim with
+ptat_ref, fast range, TRIM = 0, tt, wire loads of ``spice/wireload.spice``),
+one run each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set-up
+     - Period at 1 us
+     - Period at 200 ns
+     - CPU at 1 us
+   * - no guard, default chgtol
+     - stops at 16.5 us
+     - not run
+     - not measured
+   * - no guard, 10 ns step (old set-up)
+     - 2.7388 us (at 10 ns)
+     -
+     - 43 s
+   * - guard, default chgtol
+     - 2.7517 us
+     - 2.7403 us
+     - 56 s
+   * - guard, chgtol 1e-15
+     - 2.7624 us
+     - 2.7619 us
+     - 56 s
+   * - guard, chgtol 1e-16
+     - 2.7630 us
+     - 2.7626 us
+     - 68 s
+   * - guard, chgtol 1e-17
+     - 2.7627 us
+     - 2.7623 us
+     - 87 s
+
+The set-up chosen is the guard with chgtol 1e-15 C, Gear integration, reltol
+1e-4 and a maximum step of 1 us in every transient bench. Its step error is
+0.02% on the core. Against the tightest set-up tried on the guard's test
+deck (2 ns step, chgtol 1e-17, reltol 1e-5) the period is 0.18% short,
+which is the reltol error, not the step's. reltol 1e-3 ran twice as fast but
+gave a period 1.4% short, and trapezoidal integration saved 10% of CPU.
+
+calibrate_fast at tt ended at TRIM = 127, 61 periods and -0.590% with a
+1 us step, and at TRIM = 127, 61 periods and -0.609% with 200 ns (592 s and
+576 s of CPU). The guard's tests (``tests/test_guard.py``) compare a
+guarded and an unguarded run that finishes (periods within 0.05%), the
+guarded period at 1 us and 200 ns, and show that the unguarded run of the
+same set-up still stops.
+
+The guard relies on two internals of ngspice-45: its OSDI loader hands the
+solve vector of the last iterate to the model's eval and rhs loads, and it
+keeps a pointer to the library's own descriptor. It must be checked again
+when ngspice or the kit's psp103.osdi changes, which the last of those tests
+is meant to show.
+
+Most of the CPU goes into the model itself. The core alone took 14,300
+accepted and 6,500 rejected time points with 83,000 Newton iterations over
+140 us, and 90% of the time was spent loading the devices.

@@ -6,7 +6,6 @@ S {}
 E {}
 L 4 -400 -1160 1400 -1160 {}
 T {bias_divider.sch - PTAT copy into a common-centroid tap string} -400 -1150 0 0 0.5 0.5 {}
-T {typed out by scripts/bias_schematics.py; edit the script, not this file} -400 -1100 0 0 0.2 0.2 {}
 L 4 -400 -1110 1400 -1110 {}
 C {ipin.sym} -360 -1040 0 0 {name=p1 lab=SEN}
 C {ipin.sym} -360 -1010 0 0 {name=p2 lab=VPG}

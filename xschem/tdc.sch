@@ -7,7 +7,6 @@ E {}
 T {============================================================
 tdc.sch - dual-slope integrator with steered source
 ============================================================} -700 -360 0 0 0.4 0.4 {}
-T {typed out by scripts/tdc_schematic.py; edit the script, not this file} -700 -290 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -100 0 0 {name=p1 lab=SEN}
 C {ipin.sym} -600 -60 0 0 {name=p2 lab=RNG}
 C {ipin.sym} -600 -20 0 0 {name=p3 lab=CHG}
