@@ -157,7 +157,7 @@ of a bench is taken from outside ngspice with ``/usr/bin/time``.
 
 
 14 Simulator set-up: PSP103 guard and chgtol
-============================================
+=====================================
 
 The stops of note 5 begin when a latch flip is tried with a large step. The
 Newton iterates of the latch nodes run far outside the rails, the kit's
@@ -240,3 +240,65 @@ is meant to show.
 Most of the CPU goes into the model itself. The core alone took 14,300
 accepted and 6,500 rejected time points with 83,000 Newton iterations over
 140 us, and 90% of the time was spent loading the devices.
+=======
+15 Powering down the sense bias
+===============================
+
+sense_bias now takes SEN. While SEN is low, VPGS and VPCS are pulled to VDD,
+VNS and VNCS to VSS, and both copies off VPG are cut. The first copy is cut
+at its source and the second between its source and cascode, because the
+two cuts step VPG in opposite directions (note 8). Together they leave about
+0.2 mV at the SEN edges, which decays with the reference loop.
+
+A first cut kept the two cascoded unit diodes and added the switches and a
+strong boost on VPGS. VB1 then took 42 us at tt to settle to 0.1% after SEN
+rose. VPGS carries about 8 pF of source gates (estimated from its settling),
+mostly the converter's stacked units. The boost overshot VPGS by 100 mV, and
+two unit diodes (40 nA) brought it back with a time constant near 5 us.
+Because VB1 moves by 0.1% for 40 uV on VPGS, the tail counted as much as the
+slew. Three changes fixed it:
+
+- six unit diodes and sinks instead of two, which brings the time constant
+  near 2 us and costs four units while SEN is high;
+- a boost limited to about 1 uA by a mirror of VNS, which runs from the SEN
+  edge until three diode units outrun two sink units, so it stops just above
+  the target, and a 30 fF capacitor from SEN that lifts VNS at the edge,
+  because the boost and its detector wait on VNS;
+- no cascode on the diodes. VPCS is held low during the boost and released
+  after it, and the cascodes' channel charge then lifted VPGS by 3 to 4 mV.
+
+A boost that stopped whenever the detector found VPGS near its target, while
+VNS was still low, stopped within 100 ns and left VPGS 175 mV below its
+target. The detector's sink is therefore cut once the boost ends, so the
+boost acts once for each SEN edge and the detector draws nothing afterwards.
+
+With SEN low, earlier versions drew 3.4 nA at tt and 21 nA at fast_hot.
+Most of it was gate tunnelling of the thin-oxide follower with VPGS at VDD
+and VPCS at VSS, and subthreshold current of the NMOS sinks, which leak
+about 1 nA each at fast_hot with zero gate voltage. VPCS now also rests at VDD, PMOS
+switches open the sinks from VPGS and VPCS, and the pull-downs gated by SENB
+have minimum area.
+
+The divider bench loads VPGS and VPCS with copies of the converter's and the
+comparator's source devices. Its results with this design are given in the
+table below.
+
+======================================  ======  =========  ========
+Figure                                  tt      slow_cold  fast_hot
+======================================  ======  =========  ========
+sense_bias current, SEN high (nA)       191     139        265
+sense_bias current, SEN low (nA)        0.14    0.05       1.7
+VB1 settling to 0.1% (us)               10.6    14.6       10.5
+VB2 settling to 0.1% (us)               10.9    14.9       10.8
+VPGS settling to 40 uV (us)             9.1     12.6       9.4
+VPG step 90 us after SEN rises (mV)     0.001   0.001      0.003
+VPG peak after SEN rises (mV)           0.82    0.68       1.00
+VPG step 90 us after SEN falls (mV)     -0.001  -0.002     -0.003
+VPG peak after SEN falls (mV)           1.10    0.81       1.45
+VPC peak after SEN rises (mV)           3.6     3.6        3.0
+======================================  ======  =========  ========
+
+Before this change VB1 settled in 7.3, 8.6 and 5.8 us, with sense_bias
+always on. At slow_cold the slower boost leaves the sensing bias 6 us later
+than that, which is close to the three CLK periods that the logic allows on
+the fast range before the first window.

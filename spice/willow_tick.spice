@@ -14,7 +14,7 @@ Xbuf_rng RNGA RANGE VDD VSS sg13g2_buf_1
 * Bias
 * -----------------------------------------------------------------------------
 Xref ENA VPG VPC VDD VSS ptat_ref
-Xsb  VPG VPC VPGS VPCS VDD VSS sense_bias
+Xsb  SEN VPG VPC VPGS VPCS VDD VSS sense_bias
 Xdiv SEN VPGS VPCS VB1 VB2 VDD VSS bias_divider
 
 * -----------------------------------------------------------------------------
