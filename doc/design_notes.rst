@@ -157,7 +157,7 @@ of a bench is taken from outside ngspice with ``/usr/bin/time``.
 
 
 14 Simulator set-up: PSP103 guard and chgtol
-=====================================
+============================================
 
 The stops of note 5 begin when a latch flip is tried with a large step. The
 Newton iterates of the latch nodes run far outside the rails, the kit's
@@ -240,7 +240,7 @@ is meant to show.
 Most of the CPU goes into the model itself. The core alone took 14,300
 accepted and 6,500 rejected time points with 83,000 Newton iterations over
 140 us, and 90% of the time was spent loading the devices.
-=======
+
 15 Powering down the sense bias
 ===============================
 
