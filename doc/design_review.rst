@@ -134,3 +134,51 @@ The table below lists every finding with its present state.
        calibration benches take the netlist extracted in the same run.
      - Not built yet; listed in signoff/pending (osc_trim_layout,
        osc_trim_analog, fault_layout).
+   * - R14
+     - A latch flip tried with a large step drives PSP103 to NaN and
+       ngspice-45 never recovers, so calibrate_slow at fast_hot and
+       osc_period at slow_cold and fast_hot gave no figure. With the default
+       chgtol the period depended on the maximum step by up to 13%.
+     - high
+     - A guard on the kit's PSP103 clamps the bias the model sees and
+       restarts a rejected step from the last accepted solution; chgtol
+       1e-15 C and a 1 us maximum step (design note 14). The guard is a
+       simulator workaround built from ``simulator/psp_guard.c``.
+     - ``tests/test_guard.py`` (guarded against unguarded period, period at
+       1 us against 200 ns, the unguarded stop, a guard loaded too early);
+       every bench at every corner in CI; calibrate_fast at tt with 1 us and
+       200 ns (design note 14).
+   * - R15
+     - 46% of a calibration's simulated time lay before CAL_REQ, and the
+       startup bench ran for 800 us and 350 us whatever the start.
+     - medium
+     - The calibrate benches ramp the supply in 2 us, raise EN at 5 us and
+       request at 130 us. The startup bench stops each range at its twelfth
+       CLK edge.
+     - CPU per bench in the README. The budget of 5 CPU minutes a
+       calibration is still missed (signoff/pending, cpu_time).
+   * - R16
+     - sense_bias stayed on after DONE and drew about five unit currents.
+     - medium
+     - sense_bias is switched by SEN. Its two copies off VPG are cut at
+       the source and between source and cascode, so their steps on VPG
+       cancel (design note 15).
+     - divider prints the sense_bias current with SEN low and the VPG step
+       at both SEN edges at every corner; ``power_uw`` of both calibrate
+       benches.
+   * - R17
+     - comparator_loop closed the auto-zero loops through fixed resistors in
+       place of the switches, whose on-resistance spans 7 k to 260 k.
+     - medium
+     - The loops close through the comparator's own switches with AZ high.
+       Each loop is measured by shunt current injection at the amplifier
+       output and at the gate it feeds, combined as a double injection at
+       the cut between them.
+     - comparator_loop (``phase_margin_deg``) at every corner.
+   * - R18
+     - The schematics of ptat_ref, bias_divider, tdc and comparator were
+       typed out by scripts, and every edit had to go through a script.
+     - low
+     - The scripts are removed, and the committed schematics are the
+       sources.
+     - No run; the netlists are built from the schematics in CI.
