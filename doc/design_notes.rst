@@ -302,3 +302,56 @@ Before this change VB1 settled in 7.3, 8.6 and 5.8 us, with sense_bias
 always on. At slow_cold the slower boost leaves the sensing bias 6 us later
 than that, which is close to the three CLK periods that the logic allows on
 the fast range before the first window.
+
+16 Current-starved Schmitt trigger, first three attempts
+========================================================
+
+A core with a current-starved Schmitt trigger and a buffer in place of the
+threshold comparators and the latch was drawn and simulated, and is not in
+the IP yet. The trigger was eight slices on one output, slice 0 always on and
+slices 1 to 7 switched in with RNG, so each slice carried one unit current on
+both ranges. In each slice a starving source pulled the output up against
+the input device, whose source sat on a long diode (0.15u/30u, strong
+inversion) while TNODE rose and on a wide diode (4u/1u, weak inversion)
+through a switch while it fell. The hysteresis is then the overdrive of the
+long diode over the wide one, and the thresholds cancel in it. The
+six-transistor trigger of Filanovsky and Baltes ("CMOS Schmitt Trigger
+Design", IEEE TCAS-I, 1994), which the reference paper uses in its
+oscillator section, was not taken, because starving it pins its trip points
+(note 1) and its hysteresis rests on threshold voltages that move by 0.2 V
+over the corners at 20 nA. The charge sources were back to exactly eight
+units on the fast range.
+
+The table below gives each attempt at tt and TRIM = 0 (schematic, core with
+its array and ptat_ref, one run each). The ratio is the fast period against
+one eighth of the slow one, whose rule is +5% to -2%.
+
+===  ====================================  ===========  ===========  ========
+No.  Change                                T slow (us)  T fast (us)  Ratio
+===  ====================================  ===========  ===========  ========
+1    first cut, buffer input at 0.47 V     23.45        2.449        -16.4%
+2    buffer input at 0.73 V, switch moved  23.52        2.578        -12.3%
+3    standing unit current into the        21.95        2.738        -0.2%
+     input source
+===  ====================================  ===========  ===========  ========
+
+In the first cut the trigger's output stalled for about 1 us at the first
+inverter's threshold on the slow range, because the input device left
+saturation before the feedback switch could act. The first inverter was
+skewed to trip near 0.73 V and the range switch moved to the slice's drain,
+so an idle slice holds no charge. In the second attempt a slow forced ramp
+gave the same static upper trip point (0.655 V) on both ranges, so the error
+was dynamic. Before the trip the input device's source follows TNODE, and
+the charge of the long diode's gate is drawn through the input device. That
+current is eight times larger on the fast range while each slice still
+carries one unit, so the fast range tripped early. The third attempt feeds a
+standing unit into each slice's source, which holds it nearly still.
+
+The third attempt met the ratio at tt only. At code 0 it gave -9.6% at
+slow_cold and +17.7% at fast_hot, because the window moves with two NMOS
+thresholds (0.51 to 0.85 V at slow_cold, 0.12 to 0.56 V at fast_hot) and
+reaches the headroom of the cascoded source and sink at the two ends. The
+trigger and the first two inverters drew 83 nA on the slow range and 336 nA
+on the fast range at tt, against 45 to 110 nA and 190 to 250 nA in the power
+budget. The comparator and latch core therefore stays, and the Schmitt
+trigger is listed in signoff/pending (oscillator_topology).

@@ -97,9 +97,9 @@ One calibration of the whole circuit at typical on the 32.768 kHz range,
 which prints the frequency, its error, the trim word and the number of
 periods from request to DONE:
 
-    make netlist logic && signoff sim signoff/willow_tick.toml calibrate_slow --corner tt --samples 0
+    make all && signoff sim signoff/willow_tick.toml calibrate_slow --corner tt --samples 0
 
-It takes about 12 minutes of CPU.
+It takes about 8 minutes of CPU.
 
 The tests, as CI runs them:
 
@@ -122,14 +122,28 @@ source, runs `make test`, runs `signoff run` whole and prints that list.
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics: ptat_ref, bias_divider, osc_core, tdc, comparator |
+| `xschem/` | leaf schematics: ptat_ref, sense_bias, bias_divider, osc_core, tdc, comparator |
 | `spice/` | cap_array (typed out by `scripts/cap_array.py`), osc_trim, willow_tick, the logic's kit-cell wrapper, wire-load estimates |
 | `rtl/` | calibration logic in SystemVerilog and its d_cosim top |
 | `benches/` | ngspice decks that the sign-off runs |
-| `scripts/` | generators of the typed-out netlist and schematics |
-| `tests/` | tests of the logic, the measurements and the generated files; planted faults |
+| `scripts/` | generator of the typed-out array netlist |
+| `simulator/` | the PSP103 guard, a simulator workaround loaded by ngspice (design note 14) |
+| `tests/` | tests of the logic, the measurements, the guard and the generated files; planted faults |
 | `doc/` | design notes and the design review |
 
-The schematics of ptat_ref, bias_divider, tdc and comparator were typed out
-by the scripts in `scripts/` and are committed with them; osc_core is
-hand-written.
+The schematics of ptat_ref, bias_divider, tdc and comparator were first
+typed out by scripts and are now the sources, edited by hand like osc_core
+and sense_bias.
+
+## Simulator workaround
+
+ngspice-45 with the kit's PSP103 model stops with "timestep too small" at
+latch flips, and runs that finish with a large step come out wrong. Every
+bench therefore loads `build/simulator/psp_guard.osdi`, built from
+`simulator/psp_guard.c` by `make all`. It is a workaround in the simulator
+and no part of the IP. It clamps the bias that PSP103 sees, reports the
+clamp as limiting, and restarts a rejected time step from the last accepted
+solution. With it the benches run with chgtol 1e-15 C and a 1 us maximum
+step, and the figures do not depend on the step (design note 14). It must
+be checked again when ngspice or the kit's psp103.osdi changes;
+`tests/test_guard.py` is written to fail then.
