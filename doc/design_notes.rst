@@ -237,6 +237,14 @@ keeps a pointer to the library's own descriptor. It must be checked again
 when ngspice or the kit's psp103.osdi changes, which the last of those tests
 is meant to show.
 
+The calibrate benches were first started with the supply already at its
+level. Their operating point with EN low then failed at slow_cold and
+fast_hot, and ngspice aborted the transient. They now ramp the supply in
+2 us, raise EN at 5 us and request at 130 us. At zero supply several nodes
+float, so the operating point is found by ngspice's transient fallback with
+every node at 0 V, which signoff notes for calibrate_slow, calibrate_fast
+and startup.
+
 Most of the CPU goes into the model itself. The core alone took 14,300
 accepted and 6,500 rejected time points with 83,000 Newton iterations over
 140 us, and 90% of the time was spent loading the devices.
@@ -347,8 +355,9 @@ current is eight times larger on the fast range while each slice still
 carries one unit, so the fast range tripped early. The third attempt feeds a
 standing unit into each slice's source, which holds it nearly still.
 
-The third attempt met the ratio at tt only. At code 0 it gave -9.6% at
-slow_cold and +17.7% at fast_hot, because the window moves with two NMOS
+The third attempt met the ratio at tt only (+0.55% at code 0, -0.35% at
+511). At code 0 it gave -9.6% at slow_cold and +19.3% at fast_hot, and its
+rising-edge delay on the slow range was 0.7 to 1.3 us, because the window moves with two NMOS
 thresholds (0.51 to 0.85 V at slow_cold, 0.12 to 0.56 V at fast_hot) and
 reaches the headroom of the cascoded source and sink at the two ends. The
 trigger and the first two inverters drew 83 nA on the slow range and 336 nA
