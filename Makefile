@@ -18,6 +18,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
 all: netlist logic simulator
 
 include rtl/logic.mk
+include layout/layout.mk
 
 netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice)
 

@@ -1,0 +1,740 @@
+# =============================================================================
+# osc_trim.tcl - Magic layout of the oscillator core and trim array
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Painting helpers
+# -----------------------------------------------------------------------------
+proc um {value} { return [format "%.3fum" $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# 0.2 um cut with 0.05 um of metal beyond it on all four sides
+proc via {layer x y} {
+    set below [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4 via5 metal5} $layer]
+    set above [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6} $layer]
+    if {$layer eq "via5"} {
+        rect metal5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+        rect metal6 [expr {$x - 0.63}] [expr {$y - 0.63}] [expr {$x + 0.63}] [expr {$y + 0.63}]
+        rect via5   [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        return
+    }
+    rect $below [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $above [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $layer [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
+}
+
+proc label_net {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+# =============================================================================
+# Oscillator core transistors (y <= 0)
+# =============================================================================
+# Rails, PMOS line, mirror and cascode columns above a metal3 channel, and the
+# long-gate strip, NMOS line and NMOS columns below it. The channel ends at the
+# top edge in Metal4 stubs that the array continues: BOTk at x = 2 + (8 - k),
+# TNODE at 60..62 and VSS at 70..72.
+namespace eval core {
+    variable stubs {}
+}
+
+# -----------------------------------------------------------------------------
+# Painting
+# -----------------------------------------------------------------------------
+proc core::ongrid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc core::um {value} {
+    return [format %.3fum [ongrid $value]]
+}
+
+proc core::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc core::via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# pads and stacked vias from metal1 up to metal$top
+proc core::stack {x y top} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    for {set level 2} {$level <= $top} {incr level} {
+        rect metal$level [expr {$x - 0.15}] [expr {$y - 0.25}] \
+            [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+    for {set level 1} {$level < $top} {incr level} {
+        via via$level $x $y
+    }
+}
+
+proc core::stub {net x y side {half 0.15}} {
+    variable stubs
+    lappend stubs [list $net $x $y $side $half]
+}
+
+# Side p sits above the channel and drops metal2 from a via1; side n sits
+# below it and rises on metal4 from a full stack.
+proc core::terminal {net x y side} {
+    if {$side eq "p"} {
+        via via1 $x $y
+    } else {
+        stack $x $y 4
+    }
+    stub $net $x $y $side
+}
+
+proc core::tap {kind x1 x2 ytop} {
+    rect metal1 $x1 [expr {$ytop - 0.6}] $x2 $ytop
+    rect ${kind}subdiff [expr {$x1 + 0.1}] [expr {$ytop - 0.5}] [expr {$x2 - 0.1}] [expr {$ytop - 0.1}]
+    rect ${kind}subdiffcont [expr {$x1 + 0.2}] [expr {$ytop - 0.38}] \
+        [expr {$x2 - 0.2}] [expr {$ytop - 0.22}]
+}
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+proc core::where {node} {
+    goto $node
+    return [lrange [box values] 0 1]
+}
+
+# One generator call; the device is moved so that its gate centre (or its
+# left contact) lands on x y. Returns the contact and gate pad centres.
+proc core::mos {name type w l x y {rotated 0} {pad top} {anchor centre}} {
+    box values 0 0 0 0
+    set top [expr {$pad eq "top"}]
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 guard 0 \
+        topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0
+    if {$rotated} {rotate 90}
+
+    set points [dict create]
+    foreach terminal {D S G} {
+        dict set points $terminal [where $name/$terminal]
+    }
+    lassign [dict get $points D] xd yd
+    lassign [dict get $points S] xs ys
+    if {$anchor eq "left"} {
+        set dx [ongrid [expr {$x - $xd}]]
+    } else {
+        set dx [ongrid [expr {$x - ($xd + $xs) / 2.0}]]
+    }
+    set dy [ongrid [expr {$y - ($yd + $ys) / 2.0}]]
+
+    select cell $name
+    if {$dx != 0} {move [expr {$dx > 0 ? "e" : "w"}] [um [expr {abs($dx)}]]}
+    if {$dy != 0} {move [expr {$dy > 0 ? "n" : "s"}] [um [expr {abs($dy)}]]}
+    select clear
+
+    dict for {terminal point} $points {
+        lassign $point px py
+        dict set points $terminal [list [ongrid [expr {$px + $dx}]] [ongrid [expr {$py + $dy}]]]
+    }
+    return $points
+}
+
+# Unrotated device in a line along a rail. The rail-side diffusion edge is at
+# edge; nets are {left gate right}. A terminal on the rail net drops straight
+# onto the rail, the others step 0.4 um outward so that the three vias keep
+# metal pitch even at l = 0.13 um. Returns the right contact's x, and the
+# next left contact can follow 1.4 um further.
+proc core::line {name w l xleft edge side nets rail {gatex ""}} {
+    if {$side eq "n"} {
+        set sign 1
+        set type nmos
+        set railnet VSS
+        set pad top
+    } else {
+        set sign -1
+        set type pmos
+        set railnet VDD
+        set pad bottom
+    }
+    set ycentre [expr {$edge + $sign * max($w, 0.3) / 2.0}]
+    set points [mos $name $type $w $l $xleft $ycentre 0 $pad left]
+
+    lassign [dict get $points G] xgate ygate
+    set yvia [expr {$ygate + $sign * 0.45}]
+    if {$gatex ne ""} {set xgate $gatex}
+    rect metal1 [expr {$xgate - 0.15}] $ygate [expr {$xgate + 0.15}] [expr {$yvia + $sign * 0.15}]
+    terminal [lindex $nets 1] $xgate $yvia $side
+
+    # The step fills the whole contact height on the pad side, which leaves
+    # no metal1 notch beside a wide contact.
+    set reach [expr {max(0.1, max($w - 0.14, 0.16) / 2.0)}]
+    foreach {key net outward} [list D [lindex $nets 0] -1 S [lindex $nets 2] 1] {
+        lassign [dict get $points $key] x y
+        if {$net eq $railnet} {
+            rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $rail
+            continue
+        }
+        set xstep [expr {$x + $outward * 0.4}]
+        rect metal1 $x [expr {$y - $sign * 0.1}] [expr {$xstep + $outward * 0.15}] \
+            [expr {$y + $sign * $reach}]
+        rect metal1 [expr {$xstep - 0.15}] $y [expr {$xstep + 0.15}] [expr {$yvia + $sign * 0.15}]
+        terminal $net $xstep $yvia $side
+    }
+    return [lindex [dict get $points S] 0]
+}
+
+# Matched mirror and cascode columns, both rotated so that the current runs
+# from the rail through the mirror into the cascode, which share their middle
+# contact. Every column is {mirror cascode gate far}, an empty column is a
+# dummy tied to the rail. Gate and far nets run on metal3 bars, and each bar
+# leaves once through a lane left of a column centre.
+proc core::columns {side x0 pitch w columns rail gatebars cascodebar farbar lanes} {
+    if {$side eq "n"} {
+        set dir 1
+        set type nmos
+        set prefix Mdummy_n
+    } else {
+        set dir -1
+        set type pmos
+        set prefix Mdummy_p
+    }
+    set ymirror  [expr {$rail + $dir * 4.72}]
+    set ycascode [expr {$ymirror + $dir * 5.38}]
+    set yfar     [expr {$ycascode + $dir * 1.19}]
+    set yjoint   [expr {$ymirror + $dir * 4.19}]
+    set half     [expr {($w - 0.14) / 2.0}]
+
+    set bary [dict create \
+        [lindex $gatebars 0] [expr {$ymirror - $dir * 1.5}] \
+        [lindex $gatebars 1] [expr {$ymirror + $dir * 1.5}] \
+        $cascodebar          $ycascode \
+        $farbar              [expr {$yfar + $dir * 0.7}]]
+
+    set i 0
+    set dummies 0
+    foreach column $columns {
+        set x [expr {$x0 + $i * $pitch}]
+        incr i
+        set dummy [expr {[llength $column] == 0}]
+        if {$dummy} {
+            set mirror  ${prefix}m$dummies
+            set cascode ${prefix}c$dummies
+            incr dummies
+        } else {
+            lassign $column mirror cascode gate far
+        }
+        mos $mirror $type $w 8 $x $ymirror 1
+        set points [mos $cascode $type $w 2 $x $ycascode 1]
+        set xgate [lindex [dict get $points G] 0]
+        if {abs([lindex [dict get $points [expr {$dir > 0 ? "D" : "S"}]] 1] - $yfar) > 0.001} {
+            error "core: the generator moved the far contact of $cascode"
+        }
+
+        # rail contact
+        set right [expr {$dummy ? $xgate + 0.15 : $x + $half}]
+        rect metal1 [expr {$x - $half}] [expr {$ymirror - $dir * 4.06}] $right $rail
+
+        if {$dummy} {
+            rect metal1 [expr {$xgate - 0.15}] $rail [expr {$xgate + 0.15}] [expr {$yfar + $dir * 0.13}]
+            foreach y [list $yjoint $yfar] {
+                rect metal1 [expr {$x - $half}] [expr {$y - 0.13}] $right [expr {$y + 0.13}]
+            }
+            continue
+        }
+
+        # gates onto their bars
+        foreach y [list [dict get $bary $gate] $ycascode] {
+            rect metal1 [expr {$xgate - 0.15}] [expr {$y - 0.15}] [expr {$xgate + 0.15}] [expr {$y + 0.15}]
+            rect metal2 [expr {$xgate - 0.15}] [expr {$y - 0.25}] [expr {$xgate + 0.15}] [expr {$y + 0.25}]
+            via via1 $xgate $y
+            via via2 $xgate $y
+        }
+
+        # far contact
+        rect metal1 [expr {$x - 0.15}] [expr {$yfar - 0.15}] [expr {$x + 0.15}] [expr {$yfar + 0.15}]
+        if {$far eq $farbar} {
+            set ybar [dict get $bary $farbar]
+            rect metal2 [expr {$x - 0.15}] [expr {$yfar - $dir * 0.15}] \
+                [expr {$x + 0.15}] [expr {$ybar + $dir * 0.15}]
+            via via1 $x $yfar
+            via via2 $x $ybar
+        } else {
+            terminal $far $x $yfar $side
+        }
+    }
+
+    set xlast [expr {$x0 + ($i - 1) * $pitch}]
+    dict for {net y} $bary {
+        rect metal3 [expr {$x0 - 1.0}] [expr {$y - 0.15}] \
+            [expr {$xlast + $w / 2.0 + 0.6}] [expr {$y + 0.15}]
+    }
+
+    # bar exits
+    dict for {net column} $lanes {
+        set x [expr {$x0 + $column * $pitch - max(0.6, $w / 2.0 - 0.3)}]
+        set y [dict get $bary $net]
+        via [expr {$side eq "p" ? "via2" : "via3"}] $x $y
+        stub $net $x $y $side
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Channel
+# -----------------------------------------------------------------------------
+# One metal3 track a net. Side p stubs come down on metal2, side n stubs
+# come up on metal4, and stubs t come down on metal4 from the top edge.
+proc core::channel {tracks top pitch ports} {
+    variable stubs
+    set ytrack [dict create]
+    set extent [dict create]
+    set i 0
+    foreach net $tracks {
+        dict set ytrack $net [expr {$top - $i * $pitch}]
+        incr i
+    }
+    foreach stub $stubs {
+        lassign $stub net x y side half
+        dict lappend extent $net [expr {$x - $half}] [expr {$x + $half}]
+    }
+
+    foreach net $tracks {
+        set y [dict get $ytrack $net]
+        set xs [dict get $extent $net]
+        set lo [tcl::mathfunc::min {*}$xs]
+        set hi [tcl::mathfunc::max {*}$xs]
+        if {$net in $ports} {set lo 0}
+        rect metal3 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
+    }
+
+    foreach stub $stubs {
+        lassign $stub net x y side half
+        set yt [dict get $ytrack $net]
+        switch $side {
+            p {
+                rect metal2 [expr {$x - $half}] [expr {$yt - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
+                via via2 $x $yt
+            }
+            n {
+                rect metal4 [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$yt + 0.15}]
+                via via3 $x $yt
+            }
+            t {
+                rect metal4 [expr {$x - $half}] [expr {$yt - 0.15}] [expr {$x + $half}] 0
+                rect via3 [expr {$x - $half + 0.1}] [expr {$yt - 0.1}] \
+                    [expr {$x + $half - 0.1}] [expr {$yt + 0.1}]
+            }
+        }
+    }
+    return $ytrack
+}
+
+# -----------------------------------------------------------------------------
+# Block
+# -----------------------------------------------------------------------------
+proc draw_core {} {
+    set core::stubs {}
+    set units [units]
+    units microns
+
+    # floorplan, um
+    set right       105.2                   ;# rail ends
+    set vddrail     -0.5                    ;# top of the VDD rail
+    set pline       -1.7                    ;# top of the PMOS line diffusion
+    set channel     -14.6                   ;# first track
+    set pitch       0.6
+    set strip       -40.97                  ;# bottom of the long-gate diffusion
+    set rail1       -41.3                   ;# top of the upper VSS rail
+    set nline       -53.92                  ;# bottom of the NMOS line diffusion
+    set rail2       -54.3                   ;# top of the lower VSS rail
+
+    # rails, ties and well
+    core::tap n 0.3 $right $vddrail
+    core::tap p 0.3 $right $rail1
+    core::tap p 0.3 $right $rail2
+    core::rect metal1 0.3 $rail2 0.9 [expr {$rail1 - 0.6}]
+    core::rect nwell 0.0 -13.6 [expr {$right + 0.3}] -0.2
+    set vddedge [expr {$vddrail - 0.6}]
+
+    # rails onto their tracks
+    core::via via1 0.6 [expr {$vddrail - 0.3}]
+    core::stub VDD 0.6 [expr {$vddrail - 0.3}] p
+    core::stack 8.0 [expr {$rail1 - 0.3}] 4
+    core::stub VSS 8.0 [expr {$rail1 - 0.3}] n
+
+    # ---------------------------------------------------------------------
+    # PMOS line under the VDD rail
+    # ---------------------------------------------------------------------
+    set pdevices {
+        Mkp8  0.15 0.13 {BOT8  TRIM8 TNODE}
+        Mkp7  0.15 0.13 {BOT7  TRIM7 TNODE}
+        Mkp6  0.15 0.13 {BOT6  TRIM6 TNODE}
+        Mkp5  0.15 0.13 {BOT5  TRIM5 TNODE}
+        Mkp4  0.15 0.13 {BOT4  TRIM4 TNODE}
+        Mkp3  0.15 0.13 {BOT3  TRIM3 TNODE}
+        Mkp2  0.15 0.13 {BOT2  TRIM2 TNODE}
+        Mkp1  0.15 0.13 {BOT1  TRIM1 TNODE}
+        Mkp0  0.15 0.13 {BOT0  TRIM0 TNODE}
+        Mrp   0.3  0.13 {RNGB  RNG   VDD}
+        Mgp3  0.3  0.13 {VPGR  RNG   VDD}
+        Mgp1  0.3  0.13 {VPGR  RNGB  VPG}
+        Mgn2  0.3  0.13 {VNGR  RNGB  VNG}
+        Msp   0.5  0.13 {TNODE DIS   PSRC}
+        Mpn   0.5  0.13 {NSNK  DIS   NPARK}
+        Mdn   0.15 10   {NPARK NPARK VDD}
+        Mhl   2    2    {H     VPG   VDD}
+        Mll   2    2    {L     VPG   VDD}
+        Mlip  0.15 1    {LB    L     VDD}
+        Mq1p  0.15 1    {Q     H     VDD}
+        Mq2p  0.15 0.13 {Q     QB    VDD}
+        Mr1p  0.15 0.13 {QB    LB    VDD}
+        Mr2p  0.15 0.13 {QB    Q     VDD}
+        Md1p  0.5  0.13 {DIS   QB    VDD}
+        Md2p  1    0.13 {CLKI  QB    VDD}
+    }
+    set x 1.6
+    foreach {name w l nets} $pdevices {
+        set x [expr {[core::line $name $w $l $x $pline p $nets $vddedge] + 1.4}]
+    }
+
+    # ---------------------------------------------------------------------
+    # PMOS mirrors and cascodes
+    # ---------------------------------------------------------------------
+    # VPG units sit at the centre among the VPGR units, a dummy at each end.
+    set pcolumns {
+        {}
+        {Mpm1 Mpc1 VPGR PSRC}
+        {Mpm2 Mpc2 VPGR PSRC}
+        {Mpm3 Mpc3 VPGR PSRC}
+        {Mpm4 Mpc4 VPGR PSRC}
+        {Mb1m Mb1c VPG  VNG}
+        {Mpm0 Mpc0 VPG  PSRC}
+        {Mb2m Mb2c VPG  VNC}
+        {Mpm5 Mpc5 VPGR PSRC}
+        {Mpm6 Mpc6 VPGR PSRC}
+        {Mpm7 Mpc7 VPGR PSRC}
+        {Mpm8 Mpc8 VPGR PSRC}
+        {}
+    }
+    core::columns p [expr {$x + 0.6}] 2.8 2 $pcolumns $vddedge {VPG VPGR} VPC PSRC \
+        {VPG 6 VPGR 3 VPC 9 PSRC 10}
+
+    # ---------------------------------------------------------------------
+    # Long-gate NMOS strip above the upper VSS rail
+    # ---------------------------------------------------------------------
+    # Their vias stay clear of the lanes that the NMOS line and the NMOS
+    # array below send up through this strip.
+    set x [core::line Mhi 0.15 60 0.75 $strip n {H TNODE VSS} $rail1 5.0]
+    set x [core::line Mb2d 0.3 20 [expr {$x + 0.7}] $strip n {VSS VNC VNC} $rail1 80.0]
+    core::line Mdp 0.15 20 [expr {$x + 1.0}] $strip n {VSS PPARK PPARK} $rail1 101.0
+
+    # ---------------------------------------------------------------------
+    # NMOS line on the lower VSS rail
+    # ---------------------------------------------------------------------
+    set ndevices {
+        Msw8  1    0.13 {BOT8  TRIM8 VSS}
+        Msw7  0.6  0.13 {BOT7  TRIM7 VSS}
+        Msw6  0.6  0.13 {BOT6  TRIM6 VSS}
+        Msw5  0.3  0.13 {BOT5  TRIM5 VSS}
+        Msw4  0.3  0.13 {BOT4  TRIM4 VSS}
+        Msw3  0.15 0.13 {BOT3  TRIM3 VSS}
+        Msw2  0.15 0.13 {BOT2  TRIM2 VSS}
+        Msw1  0.15 0.13 {BOT1  TRIM1 VSS}
+        Msw0  0.15 0.13 {BOT0  TRIM0 VSS}
+        Mri   0.3  0.13 {RNGB  RNG   VSS}
+        Mgp2  0.3  0.13 {VPG   RNG   VPGR}
+        Mgn1  0.3  0.13 {VNG   RNG   VNGR}
+        Mgn3  0.3  0.13 {VNGR  RNGB  VSS}
+        Msn   0.5  0.13 {TNODE DIS   NSNK}
+        Mpp   0.5  0.13 {PSRC  DIS   PPARK}
+        Mli   0.15 8    {L     TNODE VSS}
+        Mlin  0.15 1    {LB    L     VSS}
+        Mq1n  0.15 1    {Q     H     nq1}
+        Mq2n  0.15 0.13 {nq1   QB    VSS}
+        Mr1n  0.15 0.13 {QB    LB    nr1}
+        Mr2n  0.15 0.13 {nr1   Q     VSS}
+        Md1n  0.3  0.13 {DIS   QB    VSS}
+        Md2n  0.5  0.13 {CLKI  QB    VSS}
+    }
+    # The first via clears the BOT stubs that come down from the top edge.
+    set x 11.5
+    foreach {name w l nets} $ndevices {
+        set x [expr {[core::line $name $w $l $x $nline n $nets $rail2] + 1.4}]
+    }
+
+    # ---------------------------------------------------------------------
+    # NMOS mirrors and cascodes
+    # ---------------------------------------------------------------------
+    set ncolumns {
+        {}
+        {Mnm1 Mnc1 VNGR NSNK}
+        {Mnm2 Mnc2 VNGR NSNK}
+        {Mnm3 Mnc3 VNGR NSNK}
+        {Mnm4 Mnc4 VNGR NSNK}
+        {Mb1g Mb1n VNG  VNG}
+        {Mnm0 Mnc0 VNG  NSNK}
+        {Mnm5 Mnc5 VNGR NSNK}
+        {Mnm6 Mnc6 VNGR NSNK}
+        {Mnm7 Mnc7 VNGR NSNK}
+        {Mnm8 Mnc8 VNGR NSNK}
+        {}
+    }
+    core::columns n 80.0 2.0 1 $ncolumns $rail2 {VNG VNGR} VNC NSNK \
+        {VNG 6 VNGR 3 VNC 8 NSNK 9}
+
+    # ---------------------------------------------------------------------
+    # Channel, top-edge stubs and ports
+    # ---------------------------------------------------------------------
+    # Nets continued by the capacitor part take the top tracks, so that
+    # no stub from below has to pass one of their stubs from above.
+    for {set bit 8} {$bit >= 0} {incr bit -1} {
+        core::stub BOT$bit [expr {2.0 + (8 - $bit) * 1.0}] 0 t 0.2
+    }
+    core::stub TNODE 61.0 0 t 1.0
+    core::stub VSS   71.0 0 t 1.0
+
+    set ports {RNG TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+               CLKI VPG VPC VDD VSS}
+    set tracks {BOT8 BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 TNODE VSS
+                VPG VPGR VPC VNG VNGR VNC VDD PSRC NSNK PPARK NPARK
+                RNG RNGB TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+                H L LB Q QB nq1 nr1 DIS CLKI}
+    set ytrack [core::channel $tracks $channel $pitch $ports]
+
+    foreach stub $core::stubs {
+        lassign $stub net x y side half
+        if {$side ne "t"} continue
+        box values [core::um [expr {$x - $half}]] -0.5um [core::um [expr {$x + $half}]] 0um
+        label $net c metal4
+    }
+
+    set index 1
+    foreach net $ports {
+        set y [dict get $ytrack $net]
+        box values 0um [core::um [expr {$y - 0.15}]] 0.4um [core::um [expr {$y + 0.15}]]
+        label $net c metal3
+        select area label
+        port make $index
+        select clear
+        incr index
+    }
+
+    box values 0 0 0 0
+    units {*}$units
+}
+
+# =============================================================================
+# Trim array, dummy ring and base capacitor (y >= 0)
+# =============================================================================
+# Rows of 32 units share one Metal5 bottom plate.  The order of the rows is
+# mirrored about a routing channel at the centre, so every group of 64 units
+# or more has its centroid on the channel's centre line.  The row below the
+# channel holds bits 4 to 0 as segments mirrored about its own centre, plus
+# one spare unit that is wired as a dummy.
+proc draw_array {} {
+    set mim    1.3
+    set plate  2.5
+    set pitch  1.9
+    set skip   2.74
+    set rowp   2.74
+    set base   18.5
+
+    # bottom-plate group lines at the left edge, and the row end that holds
+    # a Via4 0.82 um from the last unit
+    set groupx {}
+    foreach bit {8 7 6 5 4 3 2 1 0} { dict set groupx $bit [expr {2.0 + (8 - $bit) * 1.0}] }
+    set end_ext 1.1
+
+    # columns, with the mixed row's segment boundaries at 2.74 um
+    set segments {8 4 2 1 1 1 1 2 4 8}
+    set segbits  {4 3 2 1 0 spare 1 2 3 4}
+    set bounds {}
+    set total 0
+    foreach size $segments { incr total $size; lappend bounds $total }
+    set dummy_left 14.0
+    set first [expr {$dummy_left + $plate / 2.0 + 0.24 + $end_ext + $mim / 2.0}]
+    set colx [list $first]
+    for {set col 1} {$col < 32} {incr col} {
+        set step [expr {[lsearch $bounds $col] >= 0 ? $skip : $pitch}]
+        lappend colx [expr {[lindex $colx end] + $step}]
+    }
+    set last [lindex $colx end]
+    set dummy_right [expr {$last + $mim / 2.0 + $end_ext + 0.24 + $plate / 2.0}]
+
+    # rows from the bottom: dummy, seven rows, mixed row, channel, row of 32,
+    # seven rows, dummy
+    set lower {256 128 256 64 256 128 256}
+    set order [concat dummy [lreverse $lower] mixed channel 32 $lower dummy]
+    set y 3.6
+    set rows {}
+    foreach kind $order {
+        if {$kind eq "channel"} {
+            set y [expr {$y - 2.0 * $rowp + $mim + 4.91}]
+        } else {
+            lappend rows [list $kind $y]
+        }
+        set y [expr {$y + $rowp}]
+    }
+    set ybottom [lindex $rows 0 1]
+    set ytop    [lindex $rows end 1]
+
+    # unit capacitor, generated once and placed by instance
+    box values 0 0 0 0
+    set before [cellname list allcells]
+    magic::gencell sg13g2::cap_cmim unit_proto w 1.3 l 1.3 wmin 1.14 lmin 1.14 cap_surround 0
+    set unit {}
+    foreach def [cellname list allcells] {
+        if {$def ni $before} { set unit $def }
+    }
+    if {$unit eq ""} { error "osc_trim: the unit capacitor was not generated" }
+    select cell unit_proto
+    delete
+    proc place_unit {unit x y} {
+        box values [um $x] [um $y] [um $x] [um $y]
+        getcell $unit child 0 0
+    }
+
+    # dummy ring, both plates on TNODE
+    set half [expr {$plate / 2.0}]
+    rect metal5 [expr {$dummy_left - $half}] [expr {$ybottom - $half}] \
+                [expr {$dummy_left + $half}] [expr {$ytop + $half}]
+    rect metal5 [expr {$dummy_right - $half}] [expr {$ybottom - $half}] \
+                [expr {$dummy_right + $half}] [expr {$ytop + $half}]
+    foreach row $rows {
+        lassign $row kind y
+        place_unit $unit $dummy_left  $y
+        place_unit $unit $dummy_right $y
+        if {$kind eq "dummy"} {
+            rect metal5 [expr {$dummy_left - $half}] [expr {$y - $half}] \
+                        [expr {$dummy_right + $half}] [expr {$y + $half}]
+            foreach x $colx { place_unit $unit $x $y }
+        }
+    }
+
+    # full rows, each leaving at its left end for its group line
+    set bitof {256 8 128 7 64 6 32 5}
+    foreach row $rows {
+        lassign $row kind y
+        if {![dict exists $bitof $kind]} continue
+        set bit [dict get $bitof $kind]
+        rect metal5 [expr {$first - $mim / 2.0 - $end_ext}] [expr {$y - $half}] \
+                    [expr {$last + $mim / 2.0 + $end_ext}]  [expr {$y + $half}]
+        foreach x $colx { place_unit $unit $x $y }
+        set vx [expr {$first - $mim / 2.0 - 0.92}]
+        via via4 $vx $y
+        set gx [dict get $groupx $bit]
+        rect metal4 [expr {$gx - 0.15}] [expr {$y - 0.15}] [expr {$vx + 0.15}] [expr {$y + 0.15}]
+        via via3 $gx $y
+    }
+
+    # mixed row: one Metal5 island a segment, a tab up into the channel
+    foreach row $rows {
+        lassign $row kind y
+        if {$kind eq "mixed"} { set ymixed $y }
+    }
+    set line0 [expr {$ymixed + $mim / 2.0 + 0.92}]
+    set lineof {4 0 3 1 2 2 1 3 0 4 spare 5}
+    set start 0
+    foreach size $segments bit $segbits {
+        set x1 [lindex $colx $start]
+        set x2 [lindex $colx [expr {$start + $size - 1}]]
+        rect metal5 [expr {$x1 - $half}] [expr {$ymixed - $half}] \
+                    [expr {$x2 + $half}] [expr {$ymixed + $half}]
+        for {set col $start} {$col < $start + $size} {incr col} {
+            place_unit $unit [lindex $colx $col] $ymixed
+        }
+        set tx [expr {($x1 + $x2) / 2.0}]
+        set ly [expr {$line0 + 0.6 * [dict get $lineof $bit]}]
+        rect metal5 [expr {$tx - 0.15}] [expr {$ymixed + $half - 0.1}] \
+                    [expr {$tx + 0.15}] [expr {$ly + 0.15}]
+        via via4 $tx $ly
+        dict lappend tabs $bit $tx
+        incr start $size
+    }
+
+    # channel lines to the group lines; the spare unit's line ends on the
+    # dummy ring
+    foreach bit {4 3 2 1 0 spare} {
+        set ly [expr {$line0 + 0.6 * [dict get $lineof $bit]}]
+        set xr [tcl::mathfunc::max {*}[dict get $tabs $bit]]
+        if {$bit eq "spare"} {
+            set gx $dummy_left
+            via via4 $gx $ly
+        } else {
+            set gx [dict get $groupx $bit]
+            via via3 $gx $ly
+        }
+        rect metal4 [expr {$gx - 0.15}] [expr {$ly - 0.15}] [expr {$xr + 0.15}] [expr {$ly + 0.15}]
+    }
+
+    # group lines down to the core
+    foreach bit {8 7 6 5 4 3 2 1 0} {
+        set gx [dict get $groupx $bit]
+        set ys {}
+        foreach row $rows {
+            lassign $row kind y
+            if {[dict exists $bitof $kind] && [dict get $bitof $kind] == $bit} { lappend ys $y }
+        }
+        if {$bit <= 4} { lappend ys [expr {$line0 + 0.6 * [dict get $lineof $bit]}] }
+        set ymax [tcl::mathfunc::max {*}$ys]
+        rect metal3 [expr {$gx - 0.2}] 0.3 [expr {$gx + 0.2}] [expr {$ymax + 0.2}]
+        via via3 $gx 0.45
+        rect metal4 [expr {$gx - 0.2}] 0 [expr {$gx + 0.2}] 0.6
+        label_net BOT$bit metal4 [expr {$gx - 0.2}] 0 [expr {$gx + 0.2}] 0.6
+    }
+
+    # base capacitor beside the array, bottom plate to VSS
+    set cb_left [expr {$dummy_right + $half + 1.0 + 0.6}]
+    set cb_bottom [expr {$ybottom - $mim / 2.0}]
+    box values [um [expr {$cb_left - 0.6}]] [um [expr {$cb_bottom - 0.6}]] \
+               [um [expr {$cb_left - 0.6}]] [um [expr {$cb_bottom - 0.6}]]
+    magic::gencell sg13g2::cap_cmim cbase w $base l $base wmin 1.14 lmin 1.14 cap_surround 0
+    set cb_right [expr {$cb_left + $base}]
+    set cb_top   [expr {$cb_bottom + $base}]
+    set vy [expr {$cb_bottom - 1.02}]
+    rect metal5 [expr {$cb_left - 0.6}] [expr {$vy - 0.2}] [expr {$cb_right + 0.6}] $cb_bottom
+    rect metal4 [expr {$cb_left - 0.6}] [expr {$vy - 0.2}] [expr {$cb_right + 0.6}] [expr {$vy + 0.2}]
+    for {set x [expr {$cb_left + 0.4}]} {$x < $cb_right - 0.2} {set x [expr {$x + 0.6}]} {
+        via via4 $x $vy
+    }
+    rect metal4 70.0 0 72.0 [expr {$vy + 0.2}]
+    rect metal4 70.0 [expr {$vy - 0.2}] [expr {$cb_left - 0.6}] [expr {$vy + 0.2}]
+    label_net VSS metal4 70.0 0 72.0 0.6
+
+    # TNODE down from the dummy ring: TopVia1 to the sheet and Via4 to the core
+    set tab_bottom 0.6
+    rect metal5 60.0 $tab_bottom 62.0 [expr {$ybottom - $half + 0.1}]
+    set ty [expr {$ybottom - $mim / 2.0 - 1.117 - 0.31}]
+    via via5 61.0 $ty
+    foreach vx {61.3 61.8} { foreach vy2 {0.8 1.3} { via via4 $vx $vy2 } }
+    rect metal4 60.0 0 62.0 1.5
+    label_net TNODE metal4 60.0 0 62.0 0.6
+
+    # one TopMetal1 sheet over every top plate
+    rect metal6 [expr {$dummy_left - $half}] [expr {$ybottom - $half}] \
+                [expr {$dummy_right + $half}] [expr {$ytop + $half}]
+    rect metal6 [expr {$dummy_right}] [expr {$cb_bottom - 0.7}] \
+                [expr {$cb_right + 0.7}] [expr {$cb_top + 0.7}]
+    rect metal6 60.0 [expr {$ty - 0.63}] 62.0 [expr {$ybottom}]
+
+    puts "array: x [format %.2f [expr {$dummy_left - $half}]]..[format %.2f [expr {$cb_right + 0.6}]], y 0..[format %.2f [expr {$ytop + $half}]]"
+}
+
+# =============================================================================
+# Top cell
+# =============================================================================
+# Run from the build folder: magic writes the generated device cells beside
+# the script's output. OSC_TRIM_GDS names the GDS to write.
+if {![info exists ::env(OSC_TRIM_GDS)]} {
+    puts stderr "osc_trim.tcl: set OSC_TRIM_GDS to the GDS to write"
+    quit -noprompt
+}
+cellname create osc_trim
+load osc_trim
+draw_core
+draw_array
+select top cell
+gds write $::env(OSC_TRIM_GDS)
+quit -noprompt
