@@ -35,12 +35,15 @@ proc label_net {name layer x1 y1 x2 y2} {
 # =============================================================================
 # Oscillator core transistors (y <= 0)
 # =============================================================================
-# Rails, PMOS line, mirror and cascode columns above a metal3 channel, and the
-# long-gate strip, NMOS line and NMOS columns below it. The channel ends at the
+# Rails, PMOS line, mirror and cascode columns above a metal3 channel; below
+# it the comparator and latch cluster with its own short channel, then the
+# long-gate strip, NMOS line and NMOS columns. The main channel ends at the
 # top edge in Metal4 stubs that the array continues: BOTk at x = 2 + (8 - k),
 # TNODE at 60..62 and VSS at 70..72.
 namespace eval core {
     variable stubs {}
+    variable inner {}
+    variable local {}
 }
 
 # -----------------------------------------------------------------------------
@@ -77,20 +80,37 @@ proc core::stack {x y top} {
     }
 }
 
-proc core::stub {net x y side {half 0.15}} {
-    variable stubs
-    lappend stubs [list $net $x $y $side $half]
+proc core::stub {net x y side {half 0.15} {list stubs}} {
+    variable $list
+    lappend $list [list $net $x $y $side $half]
 }
 
 # Side p sits above the channel and drops metal2 from a via1; side n sits
-# below it and rises on metal4 from a full stack.
+# below it and rises on metal4 from a full stack. While the cluster is
+# drawn, its own nets go to the inner channel and every other net rises on
+# metal4 straight to the main channel.
 proc core::terminal {net x y side} {
+    variable local
+    set list [expr {$net in $local ? "inner" : "stubs"}]
+    if {$local ne "" && $list eq "stubs"} {set side n}
     if {$side eq "p"} {
         via via1 $x $y
     } else {
         stack $x $y 4
     }
-    stub $net $x $y $side
+    stub $net $x $y $side 0.15 $list
+}
+
+# Removes the stubs of a net from a list and returns them
+proc core::take {net list} {
+    variable $list
+    set taken {}
+    set kept {}
+    foreach stub [set $list] {
+        if {[lindex $stub 0] eq $net} {lappend taken $stub} else {lappend kept $stub}
+    }
+    set $list $kept
+    return $taken
 }
 
 proc core::tap {kind x1 x2 ytop} {
@@ -286,8 +306,8 @@ proc core::columns {side x0 pitch w columns rail gatebars cascodebar farbar lane
 # -----------------------------------------------------------------------------
 # One metal3 track a net. Side p stubs come down on metal2, side n stubs
 # come up on metal4, and stubs t come down on metal4 from the top edge.
-proc core::channel {tracks top pitch ports} {
-    variable stubs
+proc core::channel {tracks top pitch ports {list stubs}} {
+    set stubs [set ::core::$list]
     set ytrack [dict create]
     set extent [dict create]
     set i 0
@@ -331,11 +351,38 @@ proc core::channel {tracks top pitch ports} {
     return $ytrack
 }
 
+# Metal4 risers to both channels and the stubs from the top edge share
+# the space between the lines; two of different nets must not meet.
+proc core::clash {ymain yinner} {
+    set risers {}
+    foreach {list ytrack} [list stubs $ymain inner $yinner] {
+        foreach stub [set ::core::$list] {
+            lassign $stub net x y side half
+            if {$side eq "p"} continue
+            set yt [dict get $ytrack $net]
+            lappend risers [list $net [expr {$x - $half}] [expr {$x + $half}] \
+                [expr {min($y, $yt) - 0.25}] [expr {max($y, $yt) + 0.25}]]
+        }
+    }
+    foreach a $risers {
+        foreach b $risers {
+            lassign $a na ax1 ax2 ay1 ay2
+            lassign $b nb bx1 bx2 by1 by2
+            if {$na eq $nb || $ax1 > $bx1} continue
+            if {$bx1 - $ax2 < 0.21 && $ay1 < $by2 && $by1 < $ay2} {
+                error "core: metal4 of $na at x $ax1 meets $nb at x $bx1"
+            }
+        }
+    }
+}
+
 # -----------------------------------------------------------------------------
 # Block
 # -----------------------------------------------------------------------------
 proc draw_core {} {
     set core::stubs {}
+    set core::inner {}
+    set core::local {}
     set units [units]
     units microns
 
@@ -343,12 +390,18 @@ proc draw_core {} {
     set right       105.2                   ;# rail ends
     set vddrail     -0.5                    ;# top of the VDD rail
     set pline       -1.7                    ;# top of the PMOS line diffusion
-    set channel     -14.6                   ;# first track
+    set channel     -14.6                   ;# first main track
     set pitch       0.6
-    set strip       -40.97                  ;# bottom of the long-gate diffusion
-    set rail1       -41.3                   ;# top of the upper VSS rail
-    set nline       -53.92                  ;# bottom of the NMOS line diffusion
-    set rail2       -54.3                   ;# top of the lower VSS rail
+    set ctop        -35.3                   ;# top of the cluster VDD rail
+    set cpline      -36.5                   ;# top of the cluster PMOS diffusion
+    set inner       -40.2                   ;# first cluster track
+    set ipitch      0.8
+    set cnline      -48.1                   ;# bottom of the cluster NMOS diffusion
+    set crail       -48.43                  ;# top of the cluster VSS rail
+    set strip       -50.97                  ;# bottom of the long-gate diffusion
+    set rail1       -51.3                   ;# top of the upper VSS rail
+    set nline       -63.92                  ;# bottom of the NMOS line diffusion
+    set rail2       -64.3                   ;# top of the lower VSS rail
 
     # rails, ties and well
     core::tap n 0.3 $right $vddrail
@@ -381,18 +434,7 @@ proc draw_core {} {
         Mgp3  0.3  0.13 {VPGR  RNG   VDD}
         Mgp1  0.3  0.13 {VPGR  RNGB  VPG}
         Mgn2  0.3  0.13 {VNGR  RNGB  VNG}
-        Msp   0.5  0.13 {TNODE DIS   PSRC}
-        Mpn   0.5  0.13 {NSNK  DIS   NPARK}
         Mdn   0.15 10   {NPARK NPARK VDD}
-        Mhl   2    2    {H     VPG   VDD}
-        Mll   2    2    {L     VPG   VDD}
-        Mlip  0.15 1    {LB    L     VDD}
-        Mq1p  0.15 1    {Q     H     VDD}
-        Mq2p  0.15 0.13 {Q     QB    VDD}
-        Mr1p  0.15 0.13 {QB    LB    VDD}
-        Mr2p  0.15 0.13 {QB    Q     VDD}
-        Md1p  0.5  0.13 {DIS   QB    VDD}
-        Md2p  1    0.13 {CLKI  QB    VDD}
     }
     set x 1.6
     foreach {name w l nets} $pdevices {
@@ -422,15 +464,6 @@ proc draw_core {} {
         {VPG 6 VPGR 3 VPC 9 PSRC 10}
 
     # ---------------------------------------------------------------------
-    # Long-gate NMOS strip above the upper VSS rail
-    # ---------------------------------------------------------------------
-    # Their vias stay clear of the lanes that the NMOS line and the NMOS
-    # array below send up through this strip.
-    set x [core::line Mhi 0.15 60 0.75 $strip n {H TNODE VSS} $rail1 5.0]
-    set x [core::line Mb2d 0.3 20 [expr {$x + 0.7}] $strip n {VSS VNC VNC} $rail1 80.0]
-    core::line Mdp 0.15 20 [expr {$x + 1.0}] $strip n {VSS PPARK PPARK} $rail1 101.0
-
-    # ---------------------------------------------------------------------
     # NMOS line on the lower VSS rail
     # ---------------------------------------------------------------------
     set ndevices {
@@ -447,22 +480,13 @@ proc draw_core {} {
         Mgp2  0.3  0.13 {VPG   RNG   VPGR}
         Mgn1  0.3  0.13 {VNG   RNG   VNGR}
         Mgn3  0.3  0.13 {VNGR  RNGB  VSS}
-        Msn   0.5  0.13 {TNODE DIS   NSNK}
-        Mpp   0.5  0.13 {PSRC  DIS   PPARK}
-        Mli   0.15 8    {L     TNODE VSS}
-        Mlin  0.15 1    {LB    L     VSS}
-        Mq1n  0.15 1    {Q     H     nq1}
-        Mq2n  0.15 0.13 {nq1   QB    VSS}
-        Mr1n  0.15 0.13 {QB    LB    nr1}
-        Mr2n  0.15 0.13 {nr1   Q     VSS}
-        Md1n  0.3  0.13 {DIS   QB    VSS}
-        Md2n  0.5  0.13 {CLKI  QB    VSS}
     }
     # The first via clears the BOT stubs that come down from the top edge.
     set x 11.5
     foreach {name w l nets} $ndevices {
         set x [expr {[core::line $name $w $l $x $nline n $nets $rail2] + 1.4}]
     }
+    set xcluster [expr {$x + 1.0}]
 
     # ---------------------------------------------------------------------
     # NMOS mirrors and cascodes
@@ -485,6 +509,86 @@ proc draw_core {} {
         {VNG 6 VNGR 3 VNC 8 NSNK 9}
 
     # ---------------------------------------------------------------------
+    # Comparator, latch, drivers and switches
+    # ---------------------------------------------------------------------
+    # A row of PMOS over a row of NMOS with their own short channel, between
+    # the main channel and the long-gate strip. Nets that leave the cluster
+    # rise on metal4 from the device straight to the main channel, so the
+    # switching nets never run beside TNODE, PSRC or NSNK.
+    set core::local {H L LB Q QB nq1 nr1 DIS}
+    set cpdevices {
+        Mll   2    2    {VDD   VPG   L}
+        Mlip  0.15 1    {VDD   L     LB}
+        Mr1p  0.15 0.13 {VDD   LB    QB}
+        Mr2p  0.15 0.13 {QB    Q     VDD}
+        Mq2p  0.15 0.13 {VDD   QB    Q}
+        Mq1p  0.15 1    {Q     H     VDD}
+        Mhl   2    2    {VDD   VPG   H}
+        Md2p  1    0.13 {VDD   QB    CLKI}
+        Md1p  0.5  0.13 {VDD   QB    DIS}
+        Msp   0.5  0.13 {PSRC  DIS   TNODE}
+        Mpn   0.5  0.13 {NPARK DIS   NSNK}
+    }
+    set cndevices {
+        Mli   0.15 8    {VSS   TNODE L}
+        Mlin  0.15 1    {VSS   L     LB}
+        Mr1n  0.15 0.13 {QB    LB    nr1}
+        Mr2n  0.15 0.13 {nr1   Q     VSS}
+        Mq2n  0.15 0.13 {VSS   QB    nq1}
+        Mq1n  0.15 1    {nq1   H     Q}
+        Md2n  0.5  0.13 {VSS   QB    CLKI}
+        Md1n  0.3  0.13 {VSS   QB    DIS}
+        Msn   0.5  0.13 {NSNK  DIS   TNODE}
+        Mpp   0.5  0.13 {PPARK DIS   PSRC}
+    }
+    set cvddedge [expr {$ctop - 0.6}]
+    set xp $xcluster
+    foreach {name w l nets} $cpdevices {
+        set xp [expr {[core::line $name $w $l $xp $cpline p $nets $cvddedge] + 1.4}]
+    }
+    set xn $xcluster
+    foreach {name w l nets} $cndevices {
+        # NMOS risers from here on would cross those of the PMOS row
+        if {$name eq "Md2n"} {set xn [expr {max($xn, $xp)}]}
+        set xn [expr {[core::line $name $w $l $xn $cnline n $nets $crail] + 1.4}]
+    }
+    set xend [expr {max($xp, $xn)}]
+    puts "cluster: x [format %.2f $xcluster]..[format %.2f $xend]"
+    set core::local {}
+
+    # cluster rails and well, each rail rising to its main track
+    core::tap n [expr {$xcluster - 1.0}] [expr {$xend + 1.4}] $ctop
+    core::tap p [expr {$xcluster - 1.0}] [expr {$xend + 1.4}] $crail
+    core::rect nwell [expr {$xcluster - 1.3}] [expr {$cpline - 2.5}] [expr {$xend + 1.7}] [expr {$ctop + 0.3}]
+    core::stack $xend [expr {$ctop - 0.3}] 4
+    core::stub VDD $xend [expr {$ctop - 0.3}] n
+    core::stack [expr {$xend + 0.8}] [expr {$crail - 0.3}] 4
+    core::stub VSS [expr {$xend + 0.8}] [expr {$crail - 0.3}] n
+
+    # ---------------------------------------------------------------------
+    # Long-gate NMOS strip above the upper VSS rail
+    # ---------------------------------------------------------------------
+    # Their vias stay clear of the lanes that the NMOS line and the NMOS
+    # array below send up through this strip.
+    set x [core::line Mhi 0.15 60 0.75 $strip n {VSS TNODE H} $rail1 5.0]
+    set x [core::line Mb2d 0.3 20 [expr {$x + 1.4}] $strip n {VSS VNC VNC} $rail1 80.0]
+    core::line Mdp 0.15 20 [expr {$x + 1.0}] $strip n {VSS PPARK PPARK} $rail1 101.0
+
+    # H runs along the strip on metal3 and rises under the gate stub of Mq1n
+    lassign [lindex [core::take H stubs] 0] net xh yh
+    foreach stub $core::inner {
+        lassign $stub net x y side
+        if {$net eq "H" && $side eq "n"} {set xg $x}
+    }
+    core::rect metal3 [expr {min($xh, $xg) - 0.15}] [expr {$yh - 0.15}] \
+        [expr {max($xh, $xg) + 0.15}] [expr {$yh + 0.15}]
+    core::via via3 $xg $yh
+    core::stub H $xg $yh n 0.15 inner
+
+    set itracks {H L LB Q nq1 nr1 QB DIS}
+    set yinner [core::channel $itracks $inner $ipitch {} inner]
+
+    # ---------------------------------------------------------------------
     # Channel, top-edge stubs and ports
     # ---------------------------------------------------------------------
     # Nets continued by the capacitor part take the top tracks, so that
@@ -498,10 +602,11 @@ proc draw_core {} {
     set ports {RNG TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
                CLKI VPG VPC VDD VSS}
     set tracks {BOT8 BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 TNODE VSS
-                VPG VPGR VPC VNG VNGR VNC VDD PSRC NSNK PPARK NPARK
+                VPG VPGR VPC VNG VNGR VNC VDD PSRC PPARK NPARK NSNK
                 RNG RNGB TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-                H L LB Q QB nq1 nr1 DIS CLKI}
+                CLKI}
     set ytrack [core::channel $tracks $channel $pitch $ports]
+    core::clash $ytrack $yinner
 
     foreach stub $core::stubs {
         lassign $stub net x y side half
