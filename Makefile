@@ -46,3 +46,36 @@ clean:
 .PHONY: test
 test: netlist logic simulator
 	$(PYTHON) -m pytest -q tests
+
+# -----------------------------------------------------------------------------
+# Crossings and trim range with mismatch, outside CI
+# -----------------------------------------------------------------------------
+CROSSINGS     := cross_slow_cold,cross_fast_low,cross_ss_fast_rc,cross_ff_slow_rc
+TRIM_CORNERS  := slow_cold,fast_hot,$(CROSSINGS)
+BLOCK_BENCHES := ref_startup divider osc_period tdc_null comparator_loop
+SIM_CORES     ?= 3
+TRIM_SAMPLES  ?= 30
+
+.PHONY: crossings trim-range
+
+crossings: netlist simulator
+	@mkdir -p $(BUILD)/logs
+	/usr/bin/time -o $(BUILD)/logs/crossings.time -f 'cpu_s = %U + %S, wall_s = %e' \
+		signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) \
+		--samples 0 -j $(SIM_CORES) --out $(BUILD)/crossings \
+		> $(BUILD)/logs/crossings.log 2>&1; \
+	status=$$?; cat $(BUILD)/logs/crossings.log $(BUILD)/logs/crossings.time; exit $$status
+
+# The script reads the samples even when signoff reports a failed row, so
+# the log keeps every figure; the target still fails afterwards.
+trim-range: netlist simulator
+	@mkdir -p $(BUILD)/logs
+	/usr/bin/time -o $(BUILD)/logs/trim_range.time -f 'cpu_s = %U + %S, wall_s = %e' \
+		signoff sim benches/trim_range.toml trim_range --corner $(TRIM_CORNERS) \
+		--samples $(TRIM_SAMPLES) -j $(SIM_CORES) --out $(BUILD)/trim_range \
+		> $(BUILD)/logs/trim_range.log 2>&1; \
+	status=$$?; cat $(BUILD)/logs/trim_range.log $(BUILD)/logs/trim_range.time; \
+	$(PYTHON) scripts/trim_range.py $(BUILD)/trim_range --samples $(TRIM_SAMPLES) \
+		--corners $(TRIM_CORNERS) > $(BUILD)/logs/trim_range.txt; \
+	result=$$?; cat $(BUILD)/logs/trim_range.txt; \
+	[ $$status -eq 0 ] && [ $$result -eq 0 ]

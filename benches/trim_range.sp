@@ -1,0 +1,106 @@
+trim_range - oscillator period at the ends of the trim range
+* =============================================================================
+* trim_range.sp - period at codes 0 and 511 on both ranges
+* =============================================================================
+.include $ROOT/spice/osc_trim.spice
+.include $ROOT/spice/cap_array.spice
+.csparam half_vdd = {vdd/2}
+.csparam vdd_c    = {vdd}
+
+* -----------------------------------------------------------------------------
+* Supply, enable and bias
+* -----------------------------------------------------------------------------
+vvdd vdd  0 {vdd}
+ven  en_s 0 pwl(0 0 1u 0 1.002u {vdd})
+ren  en_s en 1k
+xref en vpg vpc vdd 0 ptat_ref
+
+* -----------------------------------------------------------------------------
+* Trim word and range through the pin resistance
+* -----------------------------------------------------------------------------
+.param range_hi = 0
+.param b8 = 0 b7 = 0 b6 = 0 b5 = 0 b4 = 0 b3 = 0 b2 = 0 b1 = 0 b0 = 0
+vrng rng_s 0 {range_hi*vdd}
+vt8  t8_s  0 {b8*vdd}
+vt7  t7_s  0 {b7*vdd}
+vt6  t6_s  0 {b6*vdd}
+vt5  t5_s  0 {b5*vdd}
+vt4  t4_s  0 {b4*vdd}
+vt3  t3_s  0 {b3*vdd}
+vt2  t2_s  0 {b2*vdd}
+vt1  t1_s  0 {b1*vdd}
+vt0  t0_s  0 {b0*vdd}
+rrng rng_s rng 1k
+rt8  t8_s  t8  1k
+rt7  t7_s  t7  1k
+rt6  t6_s  t6  1k
+rt5  t5_s  t5  1k
+rt4  t4_s  t4  1k
+rt3  t3_s  t3  1k
+rt2  t2_s  t2  1k
+rt1  t1_s  t1  1k
+rt0  t0_s  t0  1k
+
+* -----------------------------------------------------------------------------
+* Core and its load
+* -----------------------------------------------------------------------------
+xosc rng t8 t7 t6 t5 t4 t3 t2 t1 t0 clk vpg vpc vdd 0 osc_trim
+cw_tnode xosc.tnode 0 40f
+cw_h     xosc.xcore.h     0 1f
+cw_l     xosc.xcore.l     0 1f
+cw_lb    xosc.xcore.lb    0 1f
+cw_q     xosc.xcore.q     0 1f
+cw_qb    xosc.xcore.qb    0 1f
+cw_nq1   xosc.xcore.nq1   0 1f
+cw_nr1   xosc.xcore.nr1   0 1f
+cw_dis   xosc.xcore.dis   0 1f
+cw_psrc  xosc.xcore.psrc  0 1f
+cw_nsnk  xosc.xcore.nsnk  0 1f
+cw_ppark xosc.xcore.ppark 0 1f
+cw_npark xosc.xcore.npark 0 1f
+xclk_load clk_out clk vdd 0 sg13g2_buf_1
+cclk clk 0 20f
+
+.control
+set num_threads=1
+save v(clk)
+
+* codes 0 and 511 on both ranges
+foreach range_hi 0 1
+  if $range_hi = 0
+    set name = slow
+  else
+    set name = fast
+  end
+  alterparam range_hi = $range_hi
+  foreach code 0 511
+    foreach bit 0 1 2 3 4 5 6 7 8
+      let level = floor($code / 2^$bit) % 2
+      alterparam b$bit = $&level
+    end
+    reset
+
+    * Seven estimated periods after 100 us leave room for a sample 25% slower
+    * than the estimate before the fifth rising edge.
+    if $range_hi = 0
+      let t_stop = 100e-6 + 7 * (19e-6 + 0.09e-6 * $code)
+    else
+      let t_stop = 100e-6 + 7 * (2.4e-6 + 0.011e-6 * $code)
+    end
+    tran 10n $&t_stop 0 1u
+
+    * A failed measure keeps its old value, so -1 marks a missing edge.
+    let t_a = -1
+    let t_b = -1
+    meas tran t_a when v(clk)=$&half_vdd rise=2
+    meas tran t_b when v(clk)=$&half_vdd rise=5
+    if t_a lt 0 | t_b lt 0
+      echo "trim_range: fewer than five CLK edges on the $name range at code $code"
+      quit 1
+    end
+    let period_us = (t_b - t_a) / 3 * 1e6
+    echo "period_us_{$name}_{$code} = $&period_us"
+  end
+end
+.endc
+.end
