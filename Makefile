@@ -15,7 +15,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschem/xschemrc \
                 --tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all netlist simulator clean
-all: netlist logic simulator
+all: netlist logic simulator layout
 
 include rtl/logic.mk
 include layout/layout.mk
@@ -59,7 +59,7 @@ TRIM_SAMPLES  ?= 30
 
 .PHONY: crossings trim-range
 
-crossings: netlist simulator
+crossings: netlist simulator layout
 	@mkdir -p $(BUILD)/logs
 	/usr/bin/time -o $(BUILD)/logs/crossings.time -f 'cpu_s = %U + %S, wall_s = %e' \
 		signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) \
@@ -69,7 +69,7 @@ crossings: netlist simulator
 
 # The script reads the samples even when signoff reports a failed row, so
 # the log keeps every figure; the target still fails afterwards.
-trim-range: netlist simulator
+trim-range: netlist simulator layout
 	@mkdir -p $(BUILD)/logs
 	/usr/bin/time -o $(BUILD)/logs/trim_range.time -f 'cpu_s = %U + %S, wall_s = %e' \
 		signoff sim benches/trim_range.toml trim_range --corner $(TRIM_CORNERS) \

@@ -6,8 +6,6 @@
 * -----------------------------------------------------------------------------
 * Cells above the leaves
 * -----------------------------------------------------------------------------
-.include $ROOT/spice/osc_trim.spice
-.include $ROOT/spice/cap_array.spice
 .include $ROOT/spice/cal_logic_io.spice
 .include $ROOT/spice/willow_tick.spice
 .include $ROOT/spice/wireload.spice

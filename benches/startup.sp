@@ -2,8 +2,6 @@ startup - whole circuit from a 100 us supply ramp on both ranges
 * =============================================================================
 * startup.sp - oscillation start after the supply ramp
 * =============================================================================
-.include $ROOT/spice/osc_trim.spice
-.include $ROOT/spice/cap_array.spice
 .include $ROOT/spice/cal_logic_io.spice
 .include $ROOT/spice/willow_tick.spice
 .include $ROOT/spice/wireload.spice

@@ -2,8 +2,6 @@ trim_range - oscillator period at the ends of the trim range
 * =============================================================================
 * trim_range.sp - period at codes 0 and 511 on both ranges
 * =============================================================================
-.include $ROOT/spice/osc_trim.spice
-.include $ROOT/spice/cap_array.spice
 .csparam half_vdd = {vdd/2}
 .csparam vdd_c    = {vdd}
 
@@ -45,19 +43,6 @@ rt0  t0_s  t0  1k
 * Core and its load
 * -----------------------------------------------------------------------------
 xosc rng t8 t7 t6 t5 t4 t3 t2 t1 t0 clk vpg vpc vdd 0 osc_trim
-cw_tnode xosc.tnode 0 40f
-cw_h     xosc.xcore.h     0 1f
-cw_l     xosc.xcore.l     0 1f
-cw_lb    xosc.xcore.lb    0 1f
-cw_q     xosc.xcore.q     0 1f
-cw_qb    xosc.xcore.qb    0 1f
-cw_nq1   xosc.xcore.nq1   0 1f
-cw_nr1   xosc.xcore.nr1   0 1f
-cw_dis   xosc.xcore.dis   0 1f
-cw_psrc  xosc.xcore.psrc  0 1f
-cw_nsnk  xosc.xcore.nsnk  0 1f
-cw_ppark xosc.xcore.ppark 0 1f
-cw_npark xosc.xcore.npark 0 1f
 xclk_load clk_out clk vdd 0 sg13g2_buf_1
 cclk clk 0 20f
 

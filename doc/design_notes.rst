@@ -364,3 +364,53 @@ trigger and the first two inverters drew 83 nA on the slow range and 336 nA
 on the fast range at tt, against 45 to 110 nA and 190 to 250 nA in the power
 budget. The comparator and latch core therefore stays, and the Schmitt
 trigger is listed in signoff/pending (oscillator_topology).
+
+17 Drawn core: wiring on the comparator and latch nets
+======================================================
+
+osc_trim is drawn by ``layout/osc_trim.tcl`` and simulated from the netlist
+that Magic extracts from it (capacitance only). The first drawing placed
+every transistor in one PMOS line and one NMOS line about 52 um apart, with
+one Metal3 track for each net in a channel between them. It passed DRC and
+LVS, but each net with both PMOS and NMOS terminals carried about 50 um of
+vertical wire beside the stubs of the neighbouring terminals. The extracted
+comparator and latch nets held 16 to 49 fF (H 18, L 16, QB 42, DIS 49 fF),
+against the 1 fF that the schematic's wire-load estimate had assumed.
+
+The slow comparator outputs then overshot the trip points. On the
+32.768 kHz range at tt, TNODE swung from 0.29 to 0.65 V against 0.31 to
+0.61 V in the schematic, and the period at TRIM = 0 grew from 17.9 to
+28.8 us. On the 262.144 kHz range it grew from 2.67 to 4.65 us, longer than
+the 3.815 us target, so that range could not have been calibrated. At
+slow_cold with TRIM = 511, LB hovered near mid-rail for about 70 ns at the
+reset edge, and DIS, which coupled 5 fF into TNODE, rang the latch. CLK then
+rose at both latch edges and the measured period was half the true one.
+The VPG track also ran beside the CLKI track, and VPG rippled by 46 mV.
+
+The fixes, with array_span on the extracted netlist, are given in the table
+below. Moving the bias tracks away from CLKI brought the VPG ripple to 3 mV.
+Drawing the comparators, the latch, its drivers and the four current
+switches as one cluster, with the PMOS and NMOS rows a few um apart and
+their own short tracks, brought those nets to 1.5 to 14 fF and removed the
+ringing. The remaining load on TNODE (about 64 fF to VSS, and the bottom
+plates that follow TNODE at TRIM = 0) is part of the base capacitance, as
+the base capacitor's sizing rule allows, so C_base went from 18.5 to 15 um
+square.
+
+======================================  ==============  ==============  ==============
+Layout                                  tt              slow_cold       fast_hot
+======================================  ==============  ==============  ==============
+one channel, C_base 18.5 um             2.37            1.22 (CLK       2.28
+                                                        glitch)
+compact cluster, C_base 18.5 um         2.49            2.55            2.37
+compact cluster, C_base 15 um           2.84            2.94            2.68
+======================================  ==============  ==============  ==============
+
+With C_base at 15 um the extracted periods at TRIM = 0 and 511 are 20.5 and
+58.2 us at tt, 21.4 and 62.7 us at slow_cold, and 18.0 and 48.2 us at
+fast_hot (``signoff sim signoff/osc_trim.toml array_span``).
+
+The planted fault first removed the Via4 of one 32-unit row of the 256-unit
+group. The span then fell by about 6% and still met its limit, so that slip
+would pass. The fault now removes the Via3 that joins the whole group line
+to the core, which array_span catches at every corner.

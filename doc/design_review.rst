@@ -132,8 +132,11 @@ The table below lists every finding with its present state.
      - medium
      - The drawn core gets a configuration of kind analog, and both
        calibration benches take the netlist extracted in the same run.
-     - Not built yet; listed in signoff/pending (osc_trim_layout,
-       osc_trim_analog, fault_layout).
+     - ``signoff/osc_trim.toml``: DRC, LVS and array_span on the extracted
+       netlist at every corner, with the planted fault array_open_via (a
+       missing Via3 on the 256-unit group). ``signoff/willow_tick.toml``
+       lists osc_trim with its layout, so every bench runs on its extracted
+       netlist.
    * - R14
      - A latch flip tried with a large step drives PSP103 to NaN and
        ngspice-45 never recovers, so calibrate_slow at fast_hot and
@@ -182,3 +185,14 @@ The table below lists every finding with its present state.
      - The scripts are removed, and the committed schematics are the
        sources.
      - No run; the netlists are built from the schematics in CI.
+   * - R19
+     - The schematic assumed 1 fF of wire on each comparator and latch net
+       of the core. The first drawing put 16 to 49 fF there, TNODE then
+       overshot the trip points, the fast range's untrimmed period rose
+       above its target, and CLK toggled at both latch edges at slow_cold.
+     - high
+     - The comparators, latch, drivers and current switches are drawn as one
+       cluster, and C_base is reduced from 18.5 to 15 um square to absorb
+       the timing node's remaining wiring (design note 17).
+     - array_span on the extracted osc_trim at every corner; both calibrate
+       benches and osc_period on the extracted core.

@@ -35,4 +35,4 @@ build/osc_trim/osc_trim.spice: $(OSC_TRIM_SOURCES)
 .PHONY: layout-png
 layout-png: build/gds/osc_trim.gds
 	$(PYTHON_EXE) scripts/render_layout.py $< doc/figures/osc_trim_layout.png \
-	    --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp --width 1000 --height 1000
+	    --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp --width 800 --height 800

@@ -644,7 +644,7 @@ proc draw_array {} {
     set pitch  1.9
     set skip   2.74
     set rowp   2.74
-    set base   18.5
+    set base   15.0
 
     # bottom-plate group lines at the left edge, and the row end that holds
     # a Via4 0.82 um from the last unit

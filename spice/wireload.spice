@@ -2,24 +2,9 @@
 * wireload.spice - estimated wire loads of the schematic top level
 * =============================================================================
 * Attached by flattened names, so the leaf schematics stay clean for LVS.
-* Estimates from the planned floorplan: 0.08 fF/um on Metal2/3 routing,
-* 0.03 fF/um for TopMetal1 over the array.
+* Estimates for the top-level routes that no layout holds yet, at
+* 0.08 fF/um on Metal2/3. The drawn osc_trim brings its own extracted loads.
 
-* timing node: top plates of 511 units and the base capacitor
-cw_tnode  xdut.xosc.tnode     0 40f
-* local routes inside the oscillator core, about 12 um each
-cw_h      xdut.xosc.xcore.h      0 1f
-cw_l      xdut.xosc.xcore.l      0 1f
-cw_lb     xdut.xosc.xcore.lb     0 1f
-cw_q      xdut.xosc.xcore.q      0 1f
-cw_qb     xdut.xosc.xcore.qb     0 1f
-cw_nq1    xdut.xosc.xcore.nq1    0 1f
-cw_nr1    xdut.xosc.xcore.nr1    0 1f
-cw_dis    xdut.xosc.xcore.dis    0 1f
-cw_psrc   xdut.xosc.xcore.psrc   0 1f
-cw_nsnk   xdut.xosc.xcore.nsnk   0 1f
-cw_ppark  xdut.xosc.xcore.ppark  0 1f
-cw_npark  xdut.xosc.xcore.npark  0 1f
 * bias lines running to every block
 cw_vpg    xdut.vpg            0 25f
 cw_vpc    xdut.vpc            0 25f
@@ -31,7 +16,7 @@ cw_pla    xdut.xtdc.plate_a   0 4f
 cw_plb    xdut.plb            0 8f
 * clock from the core to the logic, the pin and the converter
 cw_clk    xdut.clk            0 20f
-* trim lines across the array
+* trim lines from the logic to osc_trim
 cw_trim8  xdut.trim8          0 10f
 cw_trim7  xdut.trim7          0 10f
 cw_trim6  xdut.trim6          0 10f

@@ -16,9 +16,7 @@ GUARD = ROOT / "build" / "simulator" / "psp_guard.osdi"
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 CELLS = [
     PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice",
-    ROOT / "build" / "xschem" / "osc_core.spice",
-    ROOT / "spice" / "cap_array.spice",
-    ROOT / "spice" / "osc_trim.spice",
+    ROOT / "tests" / "cases" / "guard_core.spice",
 ]
 
 
