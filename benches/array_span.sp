@@ -47,7 +47,7 @@ foreach code 0 1
   alterparam code = $code
   reset
   let t_stop = 100e-6 + 6 * (19e-6 + 46e-6 * $code)
-  tran 10n $&t_stop 0 1u
+  tran 10n $&t_stop 0 200n
   meas tran t_a when v(clk)=$&half_vdd rise=2
   meas tran t_b when v(clk)=$&half_vdd rise=5
   let period_us = (t_b - t_a) / 3 * 1e6

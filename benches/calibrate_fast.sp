@@ -5,7 +5,7 @@ calibrate_fast - whole circuit, one calibration on the 262.144 kHz range
 .param range_hi       = 1
 .param target_hz      = 262144
 .param settle_periods = 4
-.param t_max          = 1u
+.param t_max          = 200n
 .include $ROOT/benches/calibrate.inc
 .include $ROOT/benches/measure_calibration.inc
 .end

@@ -5,7 +5,7 @@ calibrate_slow - whole circuit, one calibration on the 32.768 kHz range
 .param range_hi       = 0
 .param target_hz      = 32768
 .param settle_periods = 2
-.param t_max          = 1u
+.param t_max          = 200n
 .include $ROOT/benches/calibrate.inc
 .include $ROOT/benches/measure_calibration.inc
 .end

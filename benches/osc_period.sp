@@ -68,10 +68,10 @@ foreach range_hi 0 1
     reset
     if $range_hi = 0
       let t_stop = 100e-6 + 9 * (19e-6 + 0.09e-6 * $code)
-      tran 10n $&t_stop 0 1u
+      tran 10n $&t_stop 0 200n
     else
       let t_stop = 100e-6 + 9 * (2.4e-6 + 0.011e-6 * $code)
-      tran 10n $&t_stop 0 1u
+      tran 10n $&t_stop 0 200n
     end
     meas tran t_a when v(clk)=$&half_vdd rise=2
     meas tran t_b when v(clk)=$&half_vdd rise=5

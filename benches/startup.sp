@@ -10,7 +10,7 @@ startup - whole circuit from a 100 us supply ramp on both ranges
 .param edge   = 2n
 .param t_ramp = 100u
 .param t_en   = 110u
-.param t_max  = 1u
+.param t_max  = 200n
 .csparam half_vdd = {vdd/2}
 .csparam vdd_c    = {vdd}
 .csparam t_ramp_c = {t_ramp}

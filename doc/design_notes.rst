@@ -414,3 +414,71 @@ The planted fault first removed the Via4 of one 32-unit row of the 256-unit
 group. The span then fell by about 6% and still met its limit, so that slip
 would pass. The fault now removes the Via3 that joins the whole group line
 to the core, which array_span catches at every corner.
+
+18 Drawn array: steps at the major carries
+==========================================
+
+On the extracted osc_trim, the period against the trim code steps far more
+at the major carries than one code. The periods below were simulated on the
+262.144 kHz range at tt, code by code, on the extracted netlist of the
+layout of note 17. The mean step over codes 0 to 255 is 11.1 ns.
+
+======  ===========  ==================================
+Codes   Step (ns)    Step in mean steps
+======  ===========  ==================================
+31, 32  70.8         6.4
+63, 64  161.0        14.5
+127,    179.1        16.1
+128
+255,    196.5        17.7
+256
+======  ===========  ==================================
+
+The schematic steps by 1.4 mean steps from 63 to 64. On the extracted core
+the single bits are just as uneven: on the 32.768 kHz range at tt, setting
+bit 0 alone lengthens the period by 0.48 us, 6.5 times the mean step
+(osc_period in the ``.ci/run`` of commit bea3ee1). With mismatch the target
+of the fast range fell into the gap at code 63 in four of five samples, and
+two ended 3.2% and 3.8% fast (function_mismatch_fast).
+
+An idle bottom plate follows TNODE through its keeper, so every coupling of
+a bottom-plate net counts in the period while its bit is off, and a coupling
+between two bottom plates counts only while one bit is on and the other off.
+Each small bit's route (its group line, its channel line and its track in
+the core) carries 10 to 30 fF: about 13 fF to TNODE, 13 to 17 fF to the
+neighbouring bits' lines and 6 fF to its own TRIM line. None of it scales
+with the bit, and bit 0 is a single 2.7 fF unit.
+
+A first attempt drew a TNODE line on Metal5 between every two neighbouring
+plate rows, so that the 13 fF of row-to-row coupling would count in each
+bit's own weight. The steps stayed at 14.9 and 17.7 mean steps at the carries
+to 64 and 128, so the row-to-row coupling was not the main term, and the
+shields were taken out again. The small bits' routes must be shortened and
+kept apart from each other, from TNODE and from the TRIM lines, or given
+parasitics that scale with the bit. Until then function_mismatch_fast stays
+in signoff/pending.
+
+19 Maximum step on the extracted core
+=====================================
+
+The set-up of note 14 (guard, chgtol 1e-15 C, 1 us maximum step) met its
+0.05% bound on the schematic. On the extracted osc_trim the period at 1 us
+came out 0.3% short, which is as much as the trim step. The periods below
+were measured by array_span at tt over the sixth to ninth CLK edges, one
+run a setting.
+
+============  ==================  ====================  =======
+Maximum step  T at TRIM = 0 (us)  T at TRIM = 511 (us)  CPU (s)
+============  ==================  ====================  =======
+1 us          20.488              58.220                53
+1 us, chgtol  20.477              58.230                53
+1e-16 C
+200 ns        20.539              58.311                57
+100 ns        20.547              58.313                60
+50 ns         20.551              58.318                76
+============  ==================  ====================  =======
+
+A smaller charge tolerance did not move the figure, so the error is the
+step's. At 200 ns the periods lie within 0.06% of those at 50 ns, so every
+bench that measures the oscillator (array_span, osc_period, startup and both
+calibrations) now runs with a 200 ns maximum step.

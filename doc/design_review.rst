@@ -196,3 +196,15 @@ The table below lists every finding with its present state.
        the timing node's remaining wiring (design note 17).
      - array_span on the extracted osc_trim at every corner; both calibrate
        benches and osc_period on the extracted core.
+   * - R20
+     - The drawn array steps by 14 to 18 LSB at its major carries, because
+       each small bit's bottom-plate route carries 10 to 30 fF of coupling
+       that does not scale with the bit. A target inside such a gap cannot
+       be reached, and two of five mismatch samples on the fast range ended
+       more than 3% off.
+     - high
+     - Not fixed. Shields between the plate rows did not reduce the steps
+       (design note 18). The small bits' routes must be shortened and
+       separated.
+     - function_mismatch_fast (listed in signoff/pending); the code-by-code
+       periods of design note 18 were a one-off run, not a bench.

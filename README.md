@@ -30,49 +30,54 @@ oscillator and the static logic draw current.
 
 ## Results
 
-All figures below come from ngspice runs of the schematic netlists, with
-junction areas and the wire-load estimates of `spice/wireload.spice`; no
-layout is drawn yet. Every figure in the first two tables was printed by one
-run of `.ci/run` on a clean clone of commit 0f367ed (48 minutes on 8 cores,
-SIGNOFF OPEN): `signoff run` whole for the rows, and `signoff sim` for the
-block benches. The column "Run" names the bench of
+osc_trim, the oscillator core with its trim array, is drawn, and every bench
+simulates it from the netlist that Magic extracts from its layout, with the
+wiring capacitance and no wire resistance. The other blocks are schematic
+netlists with junction areas, joined by the wire-load estimates of
+`spice/wireload.spice` for the routes that no layout holds yet. Every figure
+in the first two tables was printed by one run of `.ci/run` on a clean clone
+of commit bea3ee1 (51 minutes on 8 cores): `signoff run` whole for the rows,
+and `signoff sim` for the block benches. The column "Run" names the bench of
 `signoff/willow_tick.toml` inside that run. The benches run at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with the
-simulator set-up of design note 14.
+simulator set-up of design note 14. That run ended in SIGNOFF FAIL, because
+two of the five mismatch samples on the 262.144 kHz range missed their
+limit (design note 18); the row is now listed in signoff/pending.
 
 The table below gives the rows of the specification.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Calibrated error, 32.768 kHz | within 2% | -0.12% | -0.12% | +0.43% | calibrate_slow |
-| Calibrated error, 262.144 kHz | within 3% | -0.59% | -0.27% | -0.35% | calibrate_fast |
-| Trim word after calibration, 32.768 kHz | | 163 | 132 | 247 | calibrate_slow |
-| Trim word after calibration, 262.144 kHz | | 127 | 129 | 138 | calibrate_fast |
-| Periods, request to DONE, 32.768 kHz | at most 96 | 59 | 61 | 60 | calibrate_slow |
-| Periods, request to DONE, 262.144 kHz | at most 96 | 61 | 60 | 61 | calibrate_fast |
-| Supply power after DONE, 32.768 kHz | at most 0.6 uW at tt | 0.35 uW | 0.22 uW | 0.75 uW | calibrate_slow |
-| Supply power after DONE, 262.144 kHz | at most 1.6 uW at tt | 0.68 uW | 0.39 uW | 1.34 uW | calibrate_fast |
-| Start-up, 32.768 kHz | at most 1000 us | 31.8 us | 38.5 us | 27.9 us | startup |
-| Start-up, 262.144 kHz | at most 1000 us | 25.4 us | 27.7 us | 20.7 us | startup |
+| Calibrated error, 32.768 kHz | within 2% | +0.61% | +0.04% | +0.29% | calibrate_slow |
+| Calibrated error, 262.144 kHz | within 3% | -0.40% | -0.28% | -0.00% | calibrate_fast |
+| Trim word after calibration, 32.768 kHz | | 103 | 88 | 144 | calibrate_slow |
+| Trim word after calibration, 262.144 kHz | | 65 | 72 | 65 | calibrate_fast |
+| Periods, request to DONE, 32.768 kHz | at most 96 | 59 | 60 | 60 | calibrate_slow |
+| Periods, request to DONE, 262.144 kHz | at most 96 | 63 | 59 | 59 | calibrate_fast |
+| Supply power after DONE, 32.768 kHz | at most 0.6 uW at tt | 0.37 uW | 0.23 uW | 0.79 uW | calibrate_slow |
+| Supply power after DONE, 262.144 kHz | at most 1.6 uW at tt | 0.74 uW | 0.42 uW | 1.48 uW | calibrate_fast |
+| Start-up, 32.768 kHz | at most 1000 us | 33.1 us | 38.3 us | 29.5 us | startup |
+| Start-up, 262.144 kHz | at most 1000 us | 27.7 us | 30.4 us | 22.5 us | startup |
 | Reference settling | at most 300 us | 54.5 us | 61.1 us | 50.4 us | ref_startup |
 | Comparator phase margin | at least 60 deg | 91.1 deg | 91.0 deg | 93.1 deg | comparator_loop |
-| Mismatch, 5 samples at tt, 32.768 kHz | within 2% | -0.14% to +0.00% | | | calibrate_slow |
-| Mismatch, 5 samples at tt, 262.144 kHz | within 3% | -0.60% to -0.46% | | | calibrate_fast |
+| Mismatch, 5 samples at tt, 32.768 kHz | within 2% | +0.13% to +1.06% | | | calibrate_slow |
+| Mismatch, 5 samples at tt, 262.144 kHz | within 3% | -0.36% to +3.84%, 2 outside | | | calibrate_fast |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic_bench (Icarus) |
 | Model sigma/mean, agreement, logic flow | | not built | | | |
 
 The block benches below have no limits of their own and measure what the
 budgets assume. The fast/slow period ratio misses the plan's +5% and -2%
-with the present comparator core, so each range is calibrated against its
-own trim span (design note 3); the Schmitt trigger meant to close it is not
-in the core yet (design note 16).
+with the present comparator core, and more so on the extracted core, whose
+comparator delay does not scale with the range. Each range is therefore
+calibrated against its own trim span (design note 3); the Schmitt trigger
+meant to close it is not in the core yet (design note 16).
 
 | Figure | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| Untrimmed frequency, slow range | 52.4 kHz | 48.9 kHz | 61.0 kHz | osc_period |
-| Untrimmed frequency, fast range | 349.9 kHz | 357.6 kHz | 356.2 kHz | osc_period |
-| Period ratio T(511)/T(0), slow range | 2.88 | 2.91 | 2.75 | osc_period |
-| Fast/slow period ratio against 1/8, code 0 and 511 | +19.8%, +4.1% | +9.4%, -1.3% | +37.0%, +20.5% | osc_period |
+| Untrimmed frequency, slow range | 48.8 kHz | 46.8 kHz | 55.5 kHz | osc_period |
+| Untrimmed frequency, fast range | 320.4 kHz | 327.5 kHz | 321.3 kHz | osc_period |
+| Period ratio T(511)/T(0), slow range | 2.84 | 2.93 | 2.68 | osc_period |
+| Fast/slow period ratio against 1/8, code 0 and 511 | +22.0%, +5.9% | +14.3%, +1.2% | +38.3%, +21.9% | osc_period |
 | TDC null error | 0.14% | 0.17% | 0.02% | tdc_null |
 | V0, lowest B, highest A | 343, 143, 520 mV | 285, 130, 477 mV | 440, 132, 620 mV | tdc_null |
 | Comparator residual offset | -0.008 mV | -0.008 mV | 0.10 mV | tdc_null |
@@ -80,11 +85,13 @@ in the core yet (design note 16).
 | VB1 settling after SEN rises | 10.6 us | 14.6 us | 10.5 us | divider |
 | sense_bias current, SEN high and low | 191, 0.14 nA | 139, 0.05 nA | 265, 1.67 nA | divider |
 
-The CPU time of each bench at tt is given below, measured with
-`/usr/bin/time` around `signoff sim ... --corner tt --samples 0` with
-no more than six benches running at once on 8 cores. Both full calibrations and the startup bench miss their aims of
-5 and 1 CPU minutes (signoff/pending, cpu_time), because the PSP103 model's
-load takes 90% of the time at the step that the figures need.
+The CPU time of each bench at tt is given below, measured on the schematic
+core of commit 0f367ed with `/usr/bin/time` around `signoff sim ... --corner
+tt --samples 0`, with no more than six benches running at once on 8 cores.
+On the extracted core of commit bea3ee1, both calibrations at tt took
+1149 s of CPU together. Both full calibrations and the startup bench miss
+their aims of 5 and 1 CPU minutes (signoff/pending, cpu_time), because the
+PSP103 model's load takes 90% of the time at the step that the figures need.
 
 | Bench | CPU time at tt |
 |---|---|
@@ -96,6 +103,47 @@ load takes 90% of the time at the step that the figures need.
 | ref_startup | 17 s |
 | divider | 14 s |
 | comparator_loop | 2 s |
+
+## Layout
+
+osc_trim, the oscillator core with its trim array, is drawn by one Magic
+script, `layout/osc_trim.tcl`, with the kit's device generators called once
+for each device. `make layout` writes `build/gds/osc_trim.gds`. The figure
+below is rendered from that GDS by `make layout-png`.
+
+![osc_trim layout](doc/figures/osc_trim_layout.png)
+
+The array holds 511 units of 1.3 um in rows of 32 that share a Metal5 bottom
+plate. The rows of bits 8 to 5 are mirrored about a routing channel at the
+centre, bits 4 to 0 are segments of one row mirrored about its own centre,
+and a ring of shorted dummy units surrounds the array. One TopMetal1 sheet
+joins every top plate to TNODE, and the base capacitor stands beside the
+array. Below it, the mirror and cascode columns are interdigitated with a
+dummy at each end, and the comparators, latch, drivers and current switches
+form one cluster with short local wiring (design note 17). Substrate ties
+lie along every NMOS rail.
+
+The sign-off of the drawn block alone is `signoff run signoff/osc_trim.toml`:
+the kit's KLayout DRC deck, LVS by netgen against the schematic of osc_core
+with cap_array, extraction of wiring capacitance, and the row array_span on
+the extracted netlist at every corner. The kit's deck misses wide-metal
+pairs where both lines are wide and judges LU.b by whole shapes, so
+`make rulecheck` runs the project's own check of those rules,
+`scripts/rule_check.py`, on the same GDS (signoff/pending lists both gaps as
+tool rows).
+
+The figures of the drawn block below come from `signoff run
+signoff/osc_trim.toml` in the `.ci/run` of commit bea3ee1 (SIGNOFF PASS),
+on the extracted netlist.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Period at TRIM = 0 and 511, 32.768 kHz range | | 20.5, 58.2 us | 21.4, 62.7 us | 18.0, 48.2 us |
+| array_span, T(511)/T(0) | at least 2.5 | 2.84 | 2.94 | 2.68 |
+| Area | | 12,639 um2 | | |
+| Extracted wiring capacitance | | 1051 fF | | |
+| Kit DRC violations, LVS | 0, match | 0, match | | |
+| Project rule check (LU.b, wide-metal spacing) | 0 | 0 | | |
 
 ## Commands
 
@@ -111,6 +159,15 @@ The tests, as CI runs them:
 
     make test
 
+The drawn block, its project rule check and its sign-off:
+
+    make layout rulecheck && signoff run signoff/osc_trim.toml
+
+Two runs stay outside CI because of their length: `make crossings` runs the
+shortest bench of each block at the crossings of the specification's ranges,
+and `make trim-range` runs the ends of the trim range with 30 mismatch
+samples at slow_cold, fast_hot and the crossings.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine, which
@@ -118,24 +175,28 @@ judges the benches against the locked limits in
 `signoff/willow_tick.limits.toml`:
 
     signoff run signoff/willow_tick.toml
+    signoff run signoff/osc_trim.toml
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
-`SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending` with its reason. CI (`.ci/run`) builds everything from
-source, runs `make test`, runs `signoff run` whole and prints that list.
+The second configuration judges the drawn osc_trim alone against
+`signoff/osc_trim.limits.toml`. Only a run whose last line is `SIGNOFF PASS`
+is signed off. A last line of `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) builds
+everything from source, runs `make test` and `make rulecheck`, runs
+`signoff run` whole on both configurations and prints that list.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics: ptat_ref, sense_bias, bias_divider, osc_core, tdc, comparator |
+| `layout/` | Magic script of osc_trim and its make rules |
 | `spice/` | cap_array (typed out by `scripts/cap_array.py`), osc_trim, willow_tick, the logic's kit-cell wrapper, wire-load estimates |
 | `rtl/` | calibration logic in SystemVerilog and its d_cosim top |
 | `benches/` | ngspice decks that the sign-off runs |
-| `scripts/` | generator of the typed-out array netlist |
+| `scripts/` | generator of the typed-out array netlist, layout rule check, layout picture, trim-range judgement |
 | `simulator/` | the PSP103 guard, a simulator workaround loaded by ngspice (design note 14) |
 | `tests/` | tests of the logic, the measurements, the guard and the generated files; planted faults |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review and the layout picture |
 
 The schematics of ptat_ref, bias_divider, tdc and comparator were first
 typed out by scripts and are now the sources, edited by hand like osc_core
@@ -149,7 +210,7 @@ bench therefore loads `build/simulator/psp_guard.osdi`, built from
 `simulator/psp_guard.c` by `make all`. It is a workaround in the simulator
 and no part of the IP. It clamps the bias that PSP103 sees, reports the
 clamp as limiting, and restarts a rejected time step from the last accepted
-solution. With it the benches run with chgtol 1e-15 C and a 1 us maximum
-step, and the figures do not depend on the step (design note 14). It must
+solution. With it the benches run with chgtol 1e-15 C and a 200 ns maximum
+step, and the figures do not depend on the step (design notes 14 and 19). It must
 be checked again when ngspice or the kit's psp103.osdi changes;
 `tests/test_guard.py` is written to fail then.
