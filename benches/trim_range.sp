@@ -72,7 +72,7 @@ foreach range_hi 0 1
     else
       let t_stop = 100e-6 + 7 * (2.4e-6 + 0.011e-6 * $code)
     end
-    tran 10n $&t_stop 0 1u
+    tran 10n $&t_stop 0 200n
 
     * A failed measure keeps its old value, so -1 marks a missing edge.
     let t_a = -1

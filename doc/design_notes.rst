@@ -480,5 +480,51 @@ Maximum step  T at TRIM = 0 (us)  T at TRIM = 511 (us)  CPU (s)
 
 A smaller charge tolerance did not move the figure, so the error is the
 step's. At 200 ns the periods lie within 0.06% of those at 50 ns, so every
-bench that measures the oscillator (array_span, osc_period, startup and both
-calibrations) now runs with a 200 ns maximum step.
+bench that measures the oscillator (array_span, osc_period, trim_range,
+startup and both calibrations) now runs with a 200 ns maximum step.
+
+calibrate_slow at tt shows the same. With a 1 us step (``.ci/run`` of
+commit bea3ee1) it ended at trim code 103 and +0.61%; with 200 ns
+(``.ci/run`` of commit f371196) at code 100 and -0.21%; and with 100 ns, in
+one run of a copy of the bench, at code 100 and -0.23%. The two smaller
+steps agree within one code and 0.02% of frequency.
+
+20 Crossings and trim range with mismatch
+=========================================
+
+The shortest bench of each block was run once, outside CI, at four
+crossings of the specification's ranges that the locked corners leave out:
+ss at 1.08 V and 0 C with typical passives (cross_slow_cold), ff at 1.08 V
+and 70 C with bcs passives (cross_fast_low), and ss and ff at 1.2 V with
+the passives against the transistors (cross_ss_fast_rc with bcs,
+cross_ff_slow_rc with wcs). Every bench finished at every crossing, and the
+reference settling and the comparator phase margin were met at each. At
+cross_ss_fast_rc the divider's operating point was found only by ngspice's
+transient fallback, and its figures lie between those of the other
+crossings. The figures are in the README.
+
+The slowest untrimmed point of both ranges is cross_ff_slow_rc, where the
+wcs capacitors meet the fast transistors: 44.8 kHz and 277.3 kHz on the
+extracted core, against 46.6 kHz and 327.5 kHz at slow_cold. The fast range
+there is only 5.8% above its target before mismatch, because the comparator
+delay does not scale with the range (notes 3 and 17).
+
+``make trim-range`` then ran the ends of the trim range on both ranges with
+30 fixed-seed samples at slow_cold, fast_hot and the four crossings, on the
+extracted core of commit bea3ee1 with a 1 us maximum step. The slow range
+meets the rule with margin: TRIM = 0 lies at least 20.9% above the target
+and TRIM = 511 at least 31.0% below it, 3 sigma included. The fast range at
+TRIM = 0 does not. At cross_ff_slow_rc the samples spread from 260.7 to
+296.4 kHz, so one sample cannot reach the target at all, and the 3-sigma
+edge lies at 252.4 kHz, 3.7% below the target against the 5% above it that
+the rule asks. The step error of note 19 shortens these periods by about
+0.3%, which does not change the verdict.
+
+The fast range needs about 9% more untrimmed frequency at that crossing.
+C_base cannot give it alone, because part of the fast range's period at
+TRIM = 0 is comparator and latch delay that C_base does not set (the fast
+range runs 21.6% slower than one eighth of the slow range at tt). The
+row stays in signoff/pending (trim_range_fast) until the core's delay or
+C_base is changed and the run repeated. The fast/slow period ratio lay
+outside the plan's +5% and -2% at 3 sigma at every corner, as the
+oscillator_topology row already records.

@@ -95,12 +95,14 @@ The table below lists every finding with its present state.
        mismatch of the reference, mirrors and comparators, so a slow part
        at the slowest corner could sit at TRIM = 0 and miss.
      - medium
-     - Not closed. At tt the untrimmed slow range runs at 52.4 kHz, 60%
-       above the target (osc_period, schematic), so the margin is large
-       there. The rule with mismatch terms and the model's mismatch terms at
-       every corner are still to come (signoff/pending,
-       trim_range_mismatch).
-     - osc_period at every corner; the model (not built yet).
+     - Not closed. ``make trim-range`` runs the ends of the trim range with
+       30 mismatch samples at slow_cold, fast_hot and four crossings on the
+       extracted core. The slow range meets the rule, but the fast range at
+       TRIM = 0 misses it at cross_ff_slow_rc by 8.7% (design note 20,
+       signoff/pending trim_range_fast). The model's mismatch terms at every
+       corner are still to come (signoff/pending, trim_range_mismatch).
+     - ``make trim-range`` (outside CI); osc_period at every corner; the
+       model (not built yet).
    * - R10
      - A window-length check that counts CLK edges discards a valid window
        of a slow part again and again, so DONE never rises.
