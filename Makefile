@@ -57,7 +57,7 @@ BLOCK_BENCHES := ref_startup divider osc_period tdc_null comparator_loop
 SIM_CORES     ?= 3
 TRIM_SAMPLES  ?= 30
 
-.PHONY: crossings trim-range
+.PHONY: crossings trim-range array-steps
 
 crossings: netlist simulator layout
 	@mkdir -p $(BUILD)/logs
@@ -79,4 +79,18 @@ trim-range: netlist simulator layout
 	$(PYTHON) scripts/trim_range.py $(BUILD)/trim_range --samples $(TRIM_SAMPLES) \
 		--corners $(TRIM_CORNERS) > $(BUILD)/logs/trim_range.txt; \
 	result=$$?; cat $(BUILD)/logs/trim_range.txt; \
+	[ $$status -eq 0 ] && [ $$result -eq 0 ]
+
+# -----------------------------------------------------------------------------
+# Carry steps of the drawn array at typical, outside CI
+# -----------------------------------------------------------------------------
+array-steps: netlist simulator layout
+	@mkdir -p $(BUILD)/logs
+	/usr/bin/time -o $(BUILD)/logs/array_steps.time -f 'cpu_s = %U + %S, wall_s = %e' \
+		signoff sim benches/array_steps.toml array_steps --corner tt \
+		--out $(BUILD)/array_steps > $(BUILD)/logs/array_steps.log 2>&1; \
+	status=$$?; cat $(BUILD)/logs/array_steps.time; \
+	$(PYTHON) scripts/array_steps.py $(BUILD)/array_steps/spec/array_steps/tt/run.log \
+		> $(BUILD)/logs/array_steps.txt; \
+	result=$$?; cat $(BUILD)/logs/array_steps.txt; \
 	[ $$status -eq 0 ] && [ $$result -eq 0 ]

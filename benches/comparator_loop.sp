@@ -19,6 +19,9 @@ xbd   vpc   vpc  vdd  vdd  sg13_lv_pmos w=0.4u l=30u ng=1 m=1
 
 bvb1  vb1s  0  v = 0.5 * (temper + 273.15) / 300.15
 rvb1  vb1s  vb1  100k
+* the divider tap's own decoupling (design note 7) and its route
+cvb1  vb1   0  0.5p
+cw_vb1 vb1  0  15f
 
 * -----------------------------------------------------------------------------
 * Controls: sensing on, auto-zero asserted
@@ -37,6 +40,15 @@ rstb  stbs  stb  1k
 * -----------------------------------------------------------------------------
 xcmp  sen az cmp stb vb1 vb1 dec vpg vpc vdd 0  comparator
 cdec  dec  0  5f
+
+* wire-load estimates on the loop nodes inside the comparator: about 25 um of
+* Metal1/2 each at 0.08 fF/um, as a compact drawing would give
+cw_out1   xcmp.out1       0  2f
+cw_gate1  xcmp.gate_n     0  2f
+cw_out2   xcmp.sig2_out   0  2f
+cw_gate2  xcmp.sig2_gate  0  2f
+cw_out3   xcmp.ref2_out   0  2f
+cw_gate3  xcmp.ref2_gate  0  2f
 
 * -----------------------------------------------------------------------------
 * Loop injection

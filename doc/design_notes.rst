@@ -455,8 +455,7 @@ bit's own weight. The steps stayed at 14.9 and 17.7 mean steps at the carries
 to 64 and 128, so the row-to-row coupling was not the main term, and the
 shields were taken out again. The small bits' routes must be shortened and
 kept apart from each other, from TNODE and from the TRIM lines, or given
-parasitics that scale with the bit. Until then function_mismatch_fast stays
-in signoff/pending.
+parasitics that scale with the bit. Note 21 gives the fix.
 
 19 Maximum step on the extracted core
 =====================================
@@ -528,3 +527,73 @@ row stays in signoff/pending (trim_range_fast) until the core's delay or
 C_base is changed and the run repeated. The fast/slow period ratio lay
 outside the plan's +5% and -2% at 3 sigma at every corner, as the
 oscillator_topology row already records.
+
+21 Array switches beside every segment
+======================================
+
+The cause found in note 18 lies in where the switches stood: one switch and
+one keeper a bit, in the core, so that every bottom plate of a bit ran
+through its group line, channel line and core track, 50 to 80 um of wire
+whose coupling does not scale with the bit. The array now has a switch and a
+keeper beside every bottom-plate segment (``scripts/cap_array.py``,
+``layout/osc_trim.tcl``): one pair at the left end of each row of 32, in a
+strip between the TRIM lines and the dummy ring, and one pair above each
+island of the mixed row, in the channel. A bottom plate now ends at its own
+segment and its Via4; only the static TRIM lines travel, and their coupling
+is a fixed load. With the plates short, the couplings between plates were
+the next term, so a TNODE shield now runs between every two rows (row pitch
+2.74 to 3.2 um), between the islands of the mixed row (island boundary pitch
+2.74 to 3.2 um), above the mixed row (in pieces between the island tabs,
+each on a Metal4 TNODE line) and below the row of 32, and the dummy ring
+reaches to the same gap from the two outer islands. Each segment's plate
+then couples to TNODE in proportion to its length, which only raises the
+weight of a unit.
+
+The carry steps below come from ``make array-steps`` (bench
+``benches/array_steps.sp`` on the extracted osc_trim at tt, 262.144 kHz
+range, 200 ns maximum step, judged by ``scripts/array_steps.py``), in mean
+steps from TRIM = 0 to 511 (12.37 ns). The earlier figures are those of
+note 18, measured the same way but over codes 0 to 255.
+
+===============  ===================  ===================
+Step             Switches in the      Switches beside
+                 core (note 18)       each segment
+===============  ===================  ===================
+bit 0 alone      6.5 (32 kHz range)   1.13
+15 to 16                              0.45
+31 to 32         6.4                  1.56
+63 to 64         14.5                 1.94
+127 to 128       16.1                 1.90
+255 to 256       17.7                 1.70
+===============  ===================  ===================
+
+The steps depend little on the maximum step: a copy of the bench at 50 ns
+for codes 63 and 64 gave periods 0.11% longer and a step of 23.18 ns,
+against 24.01 ns at 200 ns (1.87 against 1.94 mean steps).
+
+A one-off calculation from the extracted coupling capacitances (idle plates
+taken at TNODE, selected plates and every other net at ground; not a
+committed tool) put the carry steps of the wiring alone at 1.2 mean steps
+at most. The remainder is most likely the drain junctions of each segment's
+switch and keeper, which load TNODE only while the segment is idle and do
+not scale with it: bits 0 to 5 have ten segments against the two of bit 6.
+That was not checked separately.
+
+Removing the long routes also removed their load on TNODE at TRIM = 0, so
+the array spans more: array_span on the extracted block is 3.66, 3.70 and
+3.39 at tt, slow_cold and fast_hot (2.84, 2.93 and 2.68 before), with the
+32.768 kHz periods at TRIM = 0 and 511 at 19.1 and 70.0 us at tt. The drawn
+block grew from 12,639 to 14,252 um2. In a fixed-seed mismatch run of both
+calibrations at tt on the extracted block (five samples each, ``signoff sim
+signoff/willow_tick.toml calibrate_fast calibrate_slow --corner tt
+--samples 5``, one run while designing; the CI figures are in the README),
+the 262.144 kHz range ended between -0.52% and -0.26%
+(codes 70 to 77) and the 32.768 kHz range between -0.09% and +0.12% (codes
+99 to 113), against +3.85% at worst before.
+
+The planted fault array_open_via now leaves out the Via3 that joins the
+TRIM8 line of the switch strip to its stub at the core edge, so the gates of
+the 256-unit rows are joined to nothing. array_span then gave 2.35 at tt
+and 2.37 at slow_cold, and at fast_hot the oscillator gave no period at
+TRIM = 0; the fault is caught at every corner.
+

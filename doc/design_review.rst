@@ -136,7 +136,8 @@ The table below lists every finding with its present state.
        calibration benches take the netlist extracted in the same run.
      - ``signoff/osc_trim.toml``: DRC, LVS and array_span on the extracted
        netlist at every corner, with the planted fault array_open_via (a
-       missing Via3 on the 256-unit group). ``signoff/willow_tick.toml``
+       missing Via3 on the TRIM8 line of the array's switch strip).
+       ``signoff/willow_tick.toml``
        lists osc_trim with its layout, so every bench runs on its extracted
        netlist.
    * - R14
@@ -178,7 +179,9 @@ The table below lists every finding with its present state.
      - The loops close through the comparator's own switches with AZ high.
        Each loop is measured by shunt current injection at the amplifier
        output and at the gate it feeds, combined as a double injection at
-       the cut between them.
+       the cut between them. VB1 carries the divider tap's 0.5 pF and its
+       route, and each loop node a wire-load estimate of 2 fF; the margins
+       stayed at 91.0, 91.0 and 93.1 deg.
      - comparator_loop (``phase_margin_deg``) at every corner.
    * - R18
      - The schematics of ptat_ref, bias_divider, tdc and comparator were
@@ -199,14 +202,17 @@ The table below lists every finding with its present state.
      - array_span on the extracted osc_trim at every corner; both calibrate
        benches and osc_period on the extracted core.
    * - R20
-     - The drawn array steps by 14 to 18 LSB at its major carries, because
-       each small bit's bottom-plate route carries 10 to 30 fF of coupling
-       that does not scale with the bit. A target inside such a gap cannot
-       be reached, and two of five mismatch samples on the fast range ended
-       more than 3% off.
+     - The drawn array stepped by 14 to 18 LSB at its major carries,
+       because each small bit's bottom-plate route carried 10 to 30 fF of
+       coupling that did not scale with the bit. A target inside such a gap
+       cannot be reached, and two of five mismatch samples on the fast range
+       ended more than 3% off.
      - high
-     - Not fixed. Shields between the plate rows did not reduce the steps
-       (design note 18). The small bits' routes must be shortened and
-       separated.
-     - function_mismatch_fast (listed in signoff/pending); the code-by-code
-       periods of design note 18 were a one-off run, not a bench.
+     - Each row and each island of the array has its own switch and keeper
+       beside it, so only the static TRIM lines travel, and TNODE shields
+       separate every two bottom plates (design note 21). The largest carry
+       step is 1.9 mean steps at tt. Shields alone, with the switches in the
+       core, had left the steps unchanged (design note 18).
+     - function_mismatch_fast and function_mismatch_slow (five samples each
+       at tt on the extracted core); ``make array-steps``, outside CI, for
+       the carry steps.

@@ -38,8 +38,8 @@ proc label_net {name layer x1 y1 x2 y2} {
 # Rails, PMOS line, mirror and cascode columns above a metal3 channel; below
 # it the comparator and latch cluster with its own short channel, then the
 # long-gate strip, NMOS line and NMOS columns. The main channel ends at the
-# top edge in Metal4 stubs that the array continues: BOTk at x = 2 + (8 - k),
-# TNODE at 60..62 and VSS at 70..72.
+# top edge in Metal4 stubs that the array continues: TRIMk at trimx k, VSS
+# for the array's switches, TNODE at 60..62 and VSS at 70..72.
 namespace eval core {
     variable stubs {}
     variable inner {}
@@ -421,15 +421,6 @@ proc draw_core {} {
     # PMOS line under the VDD rail
     # ---------------------------------------------------------------------
     set pdevices {
-        Mkp8  0.15 0.13 {BOT8  TRIM8 TNODE}
-        Mkp7  0.15 0.13 {BOT7  TRIM7 TNODE}
-        Mkp6  0.15 0.13 {BOT6  TRIM6 TNODE}
-        Mkp5  0.15 0.13 {BOT5  TRIM5 TNODE}
-        Mkp4  0.15 0.13 {BOT4  TRIM4 TNODE}
-        Mkp3  0.15 0.13 {BOT3  TRIM3 TNODE}
-        Mkp2  0.15 0.13 {BOT2  TRIM2 TNODE}
-        Mkp1  0.15 0.13 {BOT1  TRIM1 TNODE}
-        Mkp0  0.15 0.13 {BOT0  TRIM0 TNODE}
         Mrp   0.3  0.13 {RNGB  RNG   VDD}
         Mgp3  0.3  0.13 {VPGR  RNG   VDD}
         Mgp1  0.3  0.13 {VPGR  RNGB  VPG}
@@ -467,21 +458,12 @@ proc draw_core {} {
     # NMOS line on the lower VSS rail
     # ---------------------------------------------------------------------
     set ndevices {
-        Msw8  1    0.13 {BOT8  TRIM8 VSS}
-        Msw7  0.6  0.13 {BOT7  TRIM7 VSS}
-        Msw6  0.6  0.13 {BOT6  TRIM6 VSS}
-        Msw5  0.3  0.13 {BOT5  TRIM5 VSS}
-        Msw4  0.3  0.13 {BOT4  TRIM4 VSS}
-        Msw3  0.15 0.13 {BOT3  TRIM3 VSS}
-        Msw2  0.15 0.13 {BOT2  TRIM2 VSS}
-        Msw1  0.15 0.13 {BOT1  TRIM1 VSS}
-        Msw0  0.15 0.13 {BOT0  TRIM0 VSS}
         Mri   0.3  0.13 {RNGB  RNG   VSS}
         Mgp2  0.3  0.13 {VPG   RNG   VPGR}
         Mgn1  0.3  0.13 {VNG   RNG   VNGR}
         Mgn3  0.3  0.13 {VNGR  RNGB  VSS}
     }
-    # The first via clears the BOT stubs that come down from the top edge.
+    # The first via clears the stubs that come down from the top edge.
     set x 11.5
     foreach {name w l nets} $ndevices {
         set x [expr {[core::line $name $w $l $x $nline n $nets $rail2] + 1.4}]
@@ -594,17 +576,17 @@ proc draw_core {} {
     # Nets continued by the capacitor part take the top tracks, so that
     # no stub from below has to pass one of their stubs from above.
     for {set bit 8} {$bit >= 0} {incr bit -1} {
-        core::stub BOT$bit [expr {2.0 + (8 - $bit) * 1.0}] 0 t 0.2
+        core::stub TRIM$bit [trimx $bit] 0 t 0.2
     }
+    core::stub VSS   $::strip::vssx 0 t 0.2
     core::stub TNODE 61.0 0 t 1.0
     core::stub VSS   71.0 0 t 1.0
 
     set ports {RNG TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
                CLKI VPG VPC VDD VSS}
-    set tracks {BOT8 BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 TNODE VSS
+    set tracks {TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TNODE VSS
                 VPG VPGR VPC VNG VNGR VNC VDD PSRC PPARK NPARK NSNK
-                RNG RNGB TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-                CLKI}
+                RNG RNGB CLKI}
     set ytrack [core::channel $tracks $channel $pitch $ports]
     core::clash $ytrack $yinner
 
@@ -631,42 +613,198 @@ proc draw_core {} {
 }
 
 # =============================================================================
+# Array switches: one switch and one keeper beside every bottom-plate segment
+# =============================================================================
+# Every row of 32 units and every island of the mixed row has its own NMOS
+# switch and PMOS keeper, so that a bottom plate ends at its own segment and
+# only the static TRIM lines travel. A bit then weighs its units, and its
+# wiring in proportion to its segments, rather than its own long route.
+#
+# A switch cell is drawn in a frame: u runs along the rails, v across them
+# from the bottom-plate stack (v = 0) past the VSS rail, the NMOS, the two
+# via rows and the PMOS to the VDD rail. In the channel above the mixed row
+# u is x and v is y; in the strip left of the array u is y and v is -x, so
+# the cells turn a quarter to face the rows.
+namespace eval strip {
+    variable kind channel
+    variable origin 0.0
+    variable vssx 11.25                     ;# x of the strip's VSS column
+    variable c 12.0                         ;# x of the strip's stacks (v = 0)
+    # v of the cell's features
+    variable vss  {0.45 1.05}               ;# VSS rail (metal1 and tie)
+    variable vn   1.58                      ;# NMOS centre, rail + 0.38 + 0.15
+    variable yvn  2.4                       ;# NMOS via row
+    variable yvp  3.2                       ;# PMOS via row and TNODE line
+    variable vp   4.02                      ;# PMOS centre
+    variable vdd  {4.55 5.15}               ;# VDD rail (metal1 and tie)
+    variable well {3.5 5.45}                ;# NWell
+}
+
+proc trimx {bit} { return [expr {1.0 + (8 - $bit) * 0.8}] }
+
+proc strip::frame {what at} {
+    variable kind $what
+    variable origin $at
+}
+
+proc strip::xy {u v} {
+    variable kind
+    variable origin
+    if {$kind eq "channel"} { return [list $u [expr {$origin + $v}]] }
+    return [list [expr {$origin - $v}] $u]
+}
+
+proc strip::uv {x y} {
+    variable kind
+    variable origin
+    if {$kind eq "channel"} { return [list $x [expr {$y - $origin}]] }
+    return [list $y [expr {$origin - $x}]]
+}
+
+proc strip::rect {layer u1 v1 u2 v2} {
+    lassign [xy $u1 $v1] x1 y1
+    lassign [xy $u2 $v2] x2 y2
+    core::rect $layer $x1 $y1 $x2 $y2
+}
+
+proc strip::via {layer u v} {
+    lassign [xy $u $v] x y
+    core::via $layer $x $y
+}
+
+# pads of 0.3 by 0.5 um keep the Metal2 to Metal4 area rule
+proc strip::pad {layer u v} {
+    rect $layer [expr {$u - 0.25}] [expr {$v - 0.15}] [expr {$u + 0.25}] [expr {$v + 0.15}]
+}
+
+# contact-filled tie strip along u between v1 and v2
+proc strip::tie {kind u1 u2 v1 v2} {
+    rect metal1 $u1 $v1 $u2 $v2
+    rect ${kind}subdiff [expr {$u1 + 0.1}] [expr {$v1 + 0.1}] [expr {$u2 - 0.1}] [expr {$v2 - 0.1}]
+    set vc [expr {($v1 + $v2) / 2.0}]
+    rect ${kind}subdiffcont [expr {$u1 + 0.2}] [expr {$vc - 0.08}] [expr {$u2 - 0.2}] [expr {$vc + 0.08}]
+}
+
+# One device with its gate pad towards the other device; returns the frame
+# points of its lower-u contact, its upper-u contact and its gate pad.
+proc strip::mos {name type u v} {
+    variable kind
+    set rotated [expr {$kind ne "channel"}]
+    set towards [expr {$type eq "nmos" ? "top" : "bottom"}]
+    if {$rotated} { set towards [expr {$towards eq "top" ? "bottom" : "top"}] }
+    lassign [xy $u $v] x y
+    set points [core::mos $name $type 0.15 0.13 $x $y $rotated $towards]
+    set contacts {}
+    foreach key {D S} { lappend contacts [uv {*}[dict get $points $key]] }
+    set contacts [lsort -real -index 0 $contacts]
+    set gate [uv {*}[dict get $points G]]
+    if {$type eq "nmos" && [lindex $gate 1] < $v || $type eq "pmos" && [lindex $gate 1] > $v} {
+        error "strip: the gate pad of $name faces away from its partner"
+    }
+    return [list {*}$contacts $gate]
+}
+
+# Switch and keeper of one segment, centred at u; the bottom-plate stack sits
+# at u - 0.685, v = 0 and ends on metal4. The gate line reaches v = trimv.
+proc strip::cell {bit index u trimv} {
+    variable vss
+    variable vn
+    variable yvn
+    variable yvp
+    variable vp
+    set ub [expr {$u - 0.685}]
+    set ut [expr {$u + 0.685}]
+
+    # NMOS: lower contact to the plate, upper contact onto the VSS rail
+    lassign [mos Msw${bit}_$index nmos $u $vn] low high gate
+    lassign $low ul vl
+    rect metal1 $ul [expr {$vl - 0.1}] [expr {$ub - 0.15}] [expr {$vl + 0.1}]
+    rect metal1 [expr {$ub - 0.15}] $vl [expr {$ub + 0.15}] [expr {$yvn + 0.15}]
+    via via1 $ub $yvn
+    lassign $high uh vh
+    rect metal1 [expr {$uh - 0.13}] [lindex $vss 1] [expr {$uh + 0.13}] $vh
+    lassign $gate ug vg
+    rect metal1 [expr {$ug - 0.15}] $vg [expr {$ug + 0.15}] [expr {$yvn + 0.15}]
+    via via1 $ug $yvn
+
+    # PMOS: lower contact to the plate, upper contact to TNODE
+    lassign [mos Mkp${bit}_$index pmos $u $vp] low high gate
+    lassign $low ul vl
+    rect metal1 $ul [expr {$vl - 0.1}] [expr {$ub - 0.15}] [expr {$vl + 0.1}]
+    rect metal1 [expr {$ub - 0.15}] [expr {$yvp - 0.15}] [expr {$ub + 0.15}] $vl
+    via via1 $ub $yvp
+    lassign $high uh vh
+    rect metal1 [expr {$ut + 0.15}] [expr {$vh - 0.1}] $uh [expr {$vh + 0.1}]
+    rect metal1 [expr {$ut - 0.15}] [expr {$yvp - 0.15}] [expr {$ut + 0.15}] $vh
+    via via1 $ut $yvp
+    pad metal2 $ut $yvp
+    via via2 $ut $yvp
+    pad metal3 $ut $yvp
+    via via3 $ut $yvp
+    lassign $gate ug2 vg
+    if {abs($ug2 - $ug) > 0.001} { error "strip: the gates of segment ${bit}_$index are not aligned" }
+    rect metal1 [expr {$ug - 0.15}] [expr {$yvp - 0.15}] [expr {$ug + 0.15}] $vg
+    via via1 $ug $yvp
+
+    # plate line from the stack to both drains, gate line to its TRIM line
+    rect metal2 [expr {$ub - 0.15}] -0.15 [expr {$ub + 0.15}] [expr {$yvp + 0.15}]
+    via via2 $ub 0
+    pad metal3 $ub 0
+    via via3 $ub 0
+    rect metal2 [expr {$ug - 0.15}] [expr {min($yvn, $trimv) - 0.15}] \
+                [expr {$ug + 0.15}] [expr {max($yvp, $trimv) + 0.15}]
+    via via2 $ug $trimv
+    rect metal3 [expr {$ug - 0.15}] [expr {$trimv - 0.15}] [expr {$ug + 0.15}] [expr {$trimv + 0.15}]
+}
+
+# VSS rail, NWell and VDD rail of the strip from u1 to u2; the NWell starts
+# at wellfrom to meet the core's
+proc strip::rails {u1 u2 wellfrom} {
+    variable vss
+    variable vdd
+    variable well
+    tie p $u1 $u2 {*}$vss
+    rect nwell $wellfrom [lindex $well 0] [expr {$u2 + 0.3}] [lindex $well 1]
+    tie n $u1 $u2 {*}$vdd
+}
+
+# =============================================================================
 # Trim array, dummy ring and base capacitor (y >= 0)
 # =============================================================================
 # Rows of 32 units share one Metal5 bottom plate.  The order of the rows is
-# mirrored about a routing channel at the centre, so every group of 64 units
-# or more has its centroid on the channel's centre line.  The row below the
-# channel holds bits 4 to 0 as segments mirrored about its own centre, plus
-# one spare unit that is wired as a dummy.
+# mirrored about a channel at the centre, so every group of 64 units or more
+# has its centroid on the channel's centre line.  The row below the channel
+# holds bits 4 to 0 as islands mirrored about its own centre, plus one spare
+# unit that is tied to TNODE. A TNODE shield runs between every two rows, so
+# that neighbouring bottom plates couple to TNODE rather than to each other.
 proc draw_array {} {
     set mim    1.3
     set plate  2.5
     set pitch  1.9
-    set skip   2.74
-    set rowp   2.74
+    set skip   3.2                          ;# two plate margins, a shield, two gaps
+    set rowp   3.2                          ;# plate, shield and two 0.24 gaps
     set base   15.0
+    set gap    0.24                         ;# Metal5 spacing
 
-    # bottom-plate group lines at the left edge, and the row end that holds
-    # a Via4 0.82 um from the last unit
-    set groupx {}
-    foreach bit {8 7 6 5 4 3 2 1 0} { dict set groupx $bit [expr {2.0 + (8 - $bit) * 1.0}] }
     set end_ext 1.1
 
-    # columns, with the mixed row's segment boundaries at 2.74 um
+    # columns, with the mixed row's island boundaries at 3.2 um
     set segments {8 4 2 1 1 1 1 2 4 8}
     set segbits  {4 3 2 1 0 spare 1 2 3 4}
     set bounds {}
     set total 0
     foreach size $segments { incr total $size; lappend bounds $total }
     set dummy_left 14.0
-    set first [expr {$dummy_left + $plate / 2.0 + 0.24 + $end_ext + $mim / 2.0}]
+    set first [expr {$dummy_left + $plate / 2.0 + $gap + $end_ext + $mim / 2.0}]
     set colx [list $first]
     for {set col 1} {$col < 32} {incr col} {
         set step [expr {[lsearch $bounds $col] >= 0 ? $skip : $pitch}]
         lappend colx [expr {[lindex $colx end] + $step}]
     }
     set last [lindex $colx end]
-    set dummy_right [expr {$last + $mim / 2.0 + $end_ext + 0.24 + $plate / 2.0}]
+    set dummy_right [expr {$last + $mim / 2.0 + $end_ext + $gap + $plate / 2.0}]
+    set half [expr {$plate / 2.0}]
+    set vx [expr {$first - $mim / 2.0 - 0.92}]      ;# Via4 of a row, 0.82 from its MIM
 
     # rows from the bottom: dummy, seven rows, mixed row, channel, row of 32,
     # seven rows, dummy
@@ -676,14 +814,20 @@ proc draw_array {} {
     set rows {}
     foreach kind $order {
         if {$kind eq "channel"} {
-            set y [expr {$y - 2.0 * $rowp + $mim + 4.91}]
-        } else {
-            lappend rows [list $kind $y]
+            # one line of switch cells: their stacks 2.3 um above the mixed
+            # row, 5.45 um of cell and the shield under row 32
+            set ymixed [lindex $rows end 1]
+            set y [expr {$ymixed + 9.0}]
+            continue
         }
+        lappend rows [list $kind $y]
         set y [expr {$y + $rowp}]
     }
     set ybottom [lindex $rows 0 1]
     set ytop    [lindex $rows end 1]
+    set y32     [expr {$ymixed + 9.0}]
+    set ychan   [expr {$ymixed + 2.3}]      ;# v = 0 of the channel cells, clear
+                                            ;# of the shield's Metal4 line
 
     # unit capacitor, generated once and placed by instance
     box values 0 0 0 0
@@ -702,7 +846,6 @@ proc draw_array {} {
     }
 
     # dummy ring, both plates on TNODE
-    set half [expr {$plate / 2.0}]
     rect metal5 [expr {$dummy_left - $half}] [expr {$ybottom - $half}] \
                 [expr {$dummy_left + $half}] [expr {$ytop + $half}]
     rect metal5 [expr {$dummy_right - $half}] [expr {$ybottom - $half}] \
@@ -718,30 +861,66 @@ proc draw_array {} {
         }
     }
 
-    # full rows, each leaving at its left end for its group line
+    # TNODE shields between neighbouring rows, ring to ring; the channel's
+    # side of row 32 gets one too
+    set xl [expr {$dummy_left + $half - 0.1}]
+    set xr [expr {$dummy_right - $half + 0.1}]
+    foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
+        set ya [lindex $a 1]
+        set yb [lindex $b 1]
+        if {$yb - $ya > $rowp + 0.01} continue
+        rect metal5 $xl [expr {$ya + $half + $gap}] $xr [expr {$yb - $half - $gap}]
+    }
+    rect metal5 $xl [expr {$y32 - $half - $gap - 0.22}] $xr [expr {$y32 - $half - $gap}]
+
+    # full rows: plate, and a Via4 at its left end down to its switch cell
     set bitof {256 8 128 7 64 6 32 5}
+    set count [dict create]
+    set cells {}
     foreach row $rows {
         lassign $row kind y
         if {![dict exists $bitof $kind]} continue
         set bit [dict get $bitof $kind]
+        dict incr count $bit
         rect metal5 [expr {$first - $mim / 2.0 - $end_ext}] [expr {$y - $half}] \
                     [expr {$last + $mim / 2.0 + $end_ext}]  [expr {$y + $half}]
         foreach x $colx { place_unit $unit $x $y }
-        set vx [expr {$first - $mim / 2.0 - 0.92}]
         via via4 $vx $y
-        set gx [dict get $groupx $bit]
-        rect metal4 [expr {$gx - 0.15}] [expr {$y - 0.15}] [expr {$vx + 0.15}] [expr {$y + 0.15}]
-        via via3 $gx $y
+        lappend cells [list $bit [expr {[dict get $count $bit] - 1}] $y]
     }
 
-    # mixed row: one Metal5 island a segment, a tab up into the channel
-    foreach row $rows {
-        lassign $row kind y
-        if {$kind eq "mixed"} { set ymixed $y }
+    # strip of switch cells left of the ring, one a row
+    strip::frame strip $strip::c
+    set ulow 0.3
+    set uhigh [expr {$ytop + 1.0}]
+    foreach cell $cells {
+        lassign $cell bit index y
+        set u [expr {$y + 0.685}]
+        strip::cell $bit $index $u [expr {$strip::c - [trimx $bit]}]
+        # plate line on metal4 under the ring to the row's Via4
+        strip::rect metal4 [expr {$y - 0.2}] [expr {$strip::c - $vx - 0.15}] \
+                           [expr {$y + 0.2}] 0.15
     }
-    set line0 [expr {$ymixed + $mim / 2.0 + 0.92}]
-    set lineof {4 0 3 1 2 2 1 3 0 4 spare 5}
+    strip::rails $ulow $uhigh -0.6
+    # VDD column down into the core's VDD rail, without contacts there
+    strip::rect metal1 -0.9 [lindex $strip::vdd 0] [expr {$ulow + 0.1}] [lindex $strip::vdd 1]
+    strip::rect nsubdiff -0.8 [expr {[lindex $strip::vdd 0] + 0.1}] [expr {$ulow + 0.2}] \
+                         [expr {[lindex $strip::vdd 1] - 0.1}]
+    # TNODE line of the keepers, VSS down to its stub at the core edge
+    strip::rect metal4 [expr {$ytop}] [expr {$strip::yvp - 0.2}] $ulow [expr {$strip::yvp + 0.2}]
+    core::stack $strip::vssx 0.55 4
+    core::rect metal4 [expr {$strip::vssx - 0.2}] 0 [expr {$strip::vssx + 0.2}] 0.8
+    label_net VSS metal4 [expr {$strip::vssx - 0.2}] 0 [expr {$strip::vssx + 0.2}] 0.6
+
+    # mixed row: one Metal5 island a segment, a tab up to its switch cell
+    strip::frame channel $ychan
+    set trimv {0 0.7 1 1.3 2 1.9 3 2.5 4 3.9}
+    set shield_lo [expr {$ymixed + $half + $gap}]
+    set shield_hi [expr {$shield_lo + 0.3}]
+    set tabs {}
     set start 0
+    set index [dict create]
+    set xlast 0
     foreach size $segments bit $segbits {
         set x1 [lindex $colx $start]
         set x2 [lindex $colx [expr {$start + $size - 1}]]
@@ -751,43 +930,87 @@ proc draw_array {} {
             place_unit $unit [lindex $colx $col] $ymixed
         }
         set tx [expr {($x1 + $x2) / 2.0}]
-        set ly [expr {$line0 + 0.6 * [dict get $lineof $bit]}]
-        rect metal5 [expr {$tx - 0.15}] [expr {$ymixed + $half - 0.1}] \
-                    [expr {$tx + 0.15}] [expr {$ly + 0.15}]
-        via via4 $tx $ly
-        dict lappend tabs $bit $tx
         incr start $size
-    }
-
-    # channel lines to the group lines; the spare unit's line ends on the
-    # dummy ring
-    foreach bit {4 3 2 1 0 spare} {
-        set ly [expr {$line0 + 0.6 * [dict get $lineof $bit]}]
-        set xr [tcl::mathfunc::max {*}[dict get $tabs $bit]]
         if {$bit eq "spare"} {
-            set gx $dummy_left
-            via via4 $gx $ly
-        } else {
-            set gx [dict get $groupx $bit]
-            via via3 $gx $ly
+            # the spare island joins the shield above it
+            rect metal5 [expr {$tx - 0.5}] [expr {$ymixed + $half - 0.1}] \
+                        [expr {$tx + 0.5}] $shield_hi
+            continue
         }
-        rect metal4 [expr {$gx - 0.15}] [expr {$ly - 0.15}] [expr {$xr + 0.15}] [expr {$ly + 0.15}]
+        dict incr index $bit
+        rect metal5 [expr {$tx - 0.15}] [expr {$ymixed + $half - 0.1}] \
+                    [expr {$tx + 0.15}] [expr {$ychan + 0.15}]
+        via via4 $tx $ychan
+        strip::rect metal4 [expr {$tx - 0.25}] -0.15 [expr {$tx + 0.25}] 0.15
+        strip::cell $bit [expr {[dict get $index $bit] - 1}] [expr {$tx + 0.685}] [dict get $trimv $bit]
+        lappend tabs $tx
+        dict lappend reach $bit [expr {$tx + 0.685}]
+        set xlast [expr {$tx + 1.6}]
     }
 
-    # group lines down to the core
+    # shields between the islands, from the shield below the row to the one
+    # above it, so that neighbouring islands couple to TNODE
+    set below [expr {$ymixed - $half - $gap - 0.22}]
+    foreach col $bounds {
+        if {$col >= 32} continue
+        set xb [expr {([lindex $colx [expr {$col - 1}]] + [lindex $colx $col]) / 2.0}]
+        rect metal5 [expr {$xb - 0.11}] $below [expr {$xb + 0.11}] $shield_hi
+    }
+    # the ring reaches to the same gap from the two outer islands
+    rect metal5 [expr {$xl - 0.1}] [expr {$ymixed - $half}] \
+                [expr {$first - $half - $gap}] [expr {$ymixed + $half}]
+    rect metal5 [expr {$last + $half + $gap}] [expr {$ymixed - $half}] \
+                [expr {$xr + 0.1}] [expr {$ymixed + $half}]
+
+    # segmented shield above the mixed row, each piece on a metal4 TNODE line
+    set x $xl
+    foreach tx [concat $tabs [expr {$xr + 0.39}]] {
+        set x2 [expr {$tx - 0.15 - $gap}]
+        rect metal5 $x $shield_lo $x2 $shield_hi
+        if {$x > $xl && $x2 < $xr} { via via4 [expr {($x + $x2) / 2.0}] [expr {($shield_lo + $shield_hi) / 2.0}] }
+        set x [expr {$tx + 0.15 + $gap}]
+    }
+    set ysh [expr {($shield_lo + $shield_hi) / 2.0}]
+    rect metal4 [expr {$dummy_left - 0.2}] [expr {$ysh - 0.2}] [expr {$dummy_right + 0.2}] [expr {$ysh + 0.2}]
+    via via4 $dummy_left $ysh
+    via via4 $dummy_right $ysh
+
+    # channel rails; VSS joins the strip's column, VDD jumps over it on metal2
+    set cstart [expr {$strip::c - 1.05}]
+    strip::tie p $cstart $xlast {*}$strip::vss
+    set wstart [expr {$strip::c + 0.1}]
+    strip::rect nwell $wstart [lindex $strip::well 0] [expr {$xlast + 0.3}] [lindex $strip::well 1]
+    strip::tie n [expr {$wstart + 0.2}] $xlast {*}$strip::vdd
+    set vj [expr {([lindex $strip::vdd 0] + [lindex $strip::vdd 1]) / 2.0}]
+    set xj [expr {$strip::c - ([lindex $strip::vdd 0] + [lindex $strip::vdd 1]) / 2.0}]
+    strip::rect metal2 [expr {$xj - 0.15}] [expr {$vj - 0.15}] [expr {$wstart + 0.5}] [expr {$vj + 0.15}]
+    strip::via via1 $xj $vj
+    strip::via via1 [expr {$wstart + 0.35}] $vj
+    # keeper TNODE line, from the strip's line to the last cell, onto the ring
+    strip::rect metal4 [expr {$strip::c - $strip::yvp - 0.2}] [expr {$strip::yvp - 0.2}] \
+                       $xlast [expr {$strip::yvp + 0.2}]
+    via via4 $dummy_left [expr {$ychan + $strip::yvp}]
+
+    # TRIM lines: metal3 up the strip from the core stubs, bits 4 to 0 turn
+    # into the channel in a staircase
     foreach bit {8 7 6 5 4 3 2 1 0} {
-        set gx [dict get $groupx $bit]
-        set ys {}
-        foreach row $rows {
-            lassign $row kind y
-            if {[dict exists $bitof $kind] && [dict get $bitof $kind] == $bit} { lappend ys $y }
+        set gx [trimx $bit]
+        if {$bit >= 5} {
+            set ymax $ytop
+            foreach cell $cells {
+                lassign $cell b i y
+                if {$b == $bit} { set ymax $y }
+            }
+            set ymax [expr {$ymax + 0.685}]
+        } else {
+            set ymax [expr {$ychan + [dict get $trimv $bit]}]
+            set xend [tcl::mathfunc::max {*}[dict get $reach $bit]]
+            rect metal3 $gx [expr {$ymax - 0.15}] [expr {$xend + 0.15}] [expr {$ymax + 0.15}]
         }
-        if {$bit <= 4} { lappend ys [expr {$line0 + 0.6 * [dict get $lineof $bit]}] }
-        set ymax [tcl::mathfunc::max {*}$ys]
-        rect metal3 [expr {$gx - 0.2}] 0.3 [expr {$gx + 0.2}] [expr {$ymax + 0.2}]
+        rect metal3 [expr {$gx - 0.15}] 0.3 [expr {$gx + 0.15}] [expr {$ymax + 0.15}]
         via via3 $gx 0.45
         rect metal4 [expr {$gx - 0.2}] 0 [expr {$gx + 0.2}] 0.6
-        label_net BOT$bit metal4 [expr {$gx - 0.2}] 0 [expr {$gx + 0.2}] 0.6
+        label_net TRIM$bit metal4 [expr {$gx - 0.2}] 0 [expr {$gx + 0.2}] 0.6
     }
 
     # base capacitor beside the array, bottom plate to VSS

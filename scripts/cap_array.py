@@ -7,9 +7,15 @@ import sys
 
 BITS        = 9
 UNIT_SIDE   = "1.3e-6"                      # 2.74 fF with the fringe term
-SWITCH_W    = ["0.15u", "0.15u", "0.15u", "0.15u", "0.3u", "0.3u", "0.6u", "0.6u", "1u"]
-SWITCH_L    = "0.13u"
-KEEPER_W    = "0.15u"                        # only holds an idle bottom plate
+# Every bottom-plate segment of the drawn array has its own switch and
+# keeper beside it, so that no bottom plate runs further than its own
+# segment: the plates of a bit are not joined, only their gates are.
+# Segments are the rows of 32 units and the islands of the mixed row.
+SEGMENTS    = {8: [32] * 8, 7: [32] * 4, 6: [32] * 2, 5: [32],
+               4: [8, 8], 3: [4, 4], 2: [2, 2], 1: [1, 1], 0: [1]}
+SWITCH_W    = "0.15u"       # a 32-unit row (90 fF) settles through about
+SWITCH_L    = "0.13u"       # 20 kohm in 2 ns, 0.05% of the fast period
+KEEPER_W    = "0.15u"       # only holds an idle bottom plate at TNODE
 KEEPER_L    = "0.13u"
 
 
@@ -23,15 +29,18 @@ def netlist():
         f".subckt cap_array TNODE {trims} VDD VSS",
     ]
     for bit in reversed(range(BITS)):
-        bottom = f"BOT{bit}"
-        lines.append(f"* bit {bit}: {2 ** bit} units")
-        lines.append(f"XMsw{bit} {bottom} TRIM{bit} VSS VSS sg13_lv_nmos "
-                     f"w={SWITCH_W[bit]} l={SWITCH_L} ng=1 m=1")
-        lines.append(f"XMkp{bit} {bottom} TRIM{bit} TNODE VDD sg13_lv_pmos "
-                     f"w={KEEPER_W} l={KEEPER_L} ng=1 m=1")
-        for unit in range(2 ** bit):
-            lines.append(f"XC{bit}_{unit} TNODE {bottom} cap_cmim "
-                         f"w={UNIT_SIDE} l={UNIT_SIDE} m=1")
+        if sum(SEGMENTS[bit]) != 2 ** bit:
+            sys.exit(f"cap_array: the segments of bit {bit} do not add up to {2 ** bit}")
+        lines.append(f"* bit {bit}: {2 ** bit} units in {len(SEGMENTS[bit])} segments")
+        for index, size in enumerate(SEGMENTS[bit]):
+            bottom = f"BOT{bit}_{index}"
+            lines.append(f"XMsw{bit}_{index} {bottom} TRIM{bit} VSS VSS sg13_lv_nmos "
+                         f"w={SWITCH_W} l={SWITCH_L} ng=1 m=1")
+            lines.append(f"XMkp{bit}_{index} {bottom} TRIM{bit} TNODE VDD sg13_lv_pmos "
+                         f"w={KEEPER_W} l={KEEPER_L} ng=1 m=1")
+            for unit in range(size):
+                lines.append(f"XC{bit}_{index}_{unit} TNODE {bottom} cap_cmim "
+                             f"w={UNIT_SIDE} l={UNIT_SIDE} m=1")
     lines.append(".ends cap_array")
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,108 @@
+# =============================================================================
+# test_array_steps.py - carry-step script on known and broken logs
+# =============================================================================
+import importlib.util
+
+import pytest
+
+from helpers import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("array_steps", ROOT / "scripts" / "array_steps.py")
+array_steps = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(array_steps)
+
+
+def periods(extra=None):
+    """10 ns a code from 1000 ns, plus extra ns from the given codes on."""
+    table = {}
+    for code in array_steps.CODES:
+        table[code] = 1000.0 + 10.0 * code
+        for start, add in (extra or {}).items():
+            if code >= start:
+                table[code] += add
+    return table
+
+
+def write(tmp_path, table, text=None):
+    path = tmp_path / "run.log"
+    body = text if text is not None else "\n".join(
+        f"period_ns_{code} = {value}" for code, value in table.items())
+    path.write_text("ngspice output\n" + body + "\n")
+    return path
+
+
+# -----------------------------------------------------------------------------
+# Known answer: a log with a 40 ns jump at the carry into bit 6
+# -----------------------------------------------------------------------------
+def test_known_answer(capsys):
+    assert array_steps.main([str(CASES / "array_steps_known.log")]) == 0
+    out = capsys.readouterr().out
+    mean = (5110.0 + 40.0) / 511
+    assert f"mean_step_ns = {mean:.4f}" in out
+    assert f"step_lsb_63_64 = {50.0 / mean:.3f}" in out
+    assert f"step_lsb_31_32 = {10.0 / mean:.3f}" in out
+    assert f"max_carry_step_lsb = {50.0 / mean:.3f}" in out
+
+
+def test_factor_of_two_is_seen():
+    _, one = array_steps.steps(periods({64: 10.0}))
+    _, two = array_steps.steps(periods({64: 30.0}))
+    assert two[63] / one[63] == pytest.approx(2.0, rel=0.02)
+
+
+def test_swapped_edge_gives_a_negative_step():
+    # the period falls from 63 to 64: the step is negative, not its size
+    _, carry = array_steps.steps(periods({64: -20.0}))
+    assert carry[63] < 0
+    assert carry[31] > 0
+
+
+# steps of +30 and -40 ns, then +60 and -10 ns, at the carries into bits 5 and 7
+@pytest.mark.parametrize("first, second, worst_ns", [(20.0, -50.0, -40.0), (50.0, -20.0, 60.0)])
+def test_worst_is_the_largest_size_in_either_order(tmp_path, capsys, first, second, worst_ns):
+    table = periods({32: first, 128: second})
+    assert array_steps.main([str(write(tmp_path, table))]) == 0
+    out = capsys.readouterr().out
+    mean = (table[511] - table[0]) / 511
+    assert f"max_carry_step_lsb = {worst_ns / mean:.3f}" in out
+
+
+# -----------------------------------------------------------------------------
+# Broken inputs fail
+# -----------------------------------------------------------------------------
+def test_missing_code_fails(tmp_path):
+    table = periods()
+    del table[128]
+    assert array_steps.main([str(write(tmp_path, table))]) == 1
+
+
+def test_garbled_value_fails(tmp_path):
+    table = periods()
+    text = "\n".join(f"period_ns_{c} = {v}" for c, v in table.items()).replace(
+        "period_ns_64 = 1640.0", "period_ns_64 = 1.6.4")
+    assert array_steps.main([str(write(tmp_path, table, text))]) == 1
+
+
+def test_empty_value_fails(tmp_path):
+    table = periods()
+    text = "\n".join(f"period_ns_{c} = {v}" for c, v in table.items()).replace(
+        "period_ns_0 = 1000.0", "period_ns_0 = ")
+    assert array_steps.main([str(write(tmp_path, table, text))]) == 1
+
+
+def test_repeated_code_fails(tmp_path):
+    table = periods()
+    text = "\n".join(f"period_ns_{c} = {v}" for c, v in table.items()) + "\nperiod_ns_0 = 1000.0"
+    assert array_steps.main([str(write(tmp_path, table, text))]) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    assert array_steps.main([str(tmp_path / "absent.log")]) == 1
+
+
+def test_span_that_does_not_grow_fails(tmp_path):
+    table = periods()
+    table[511] = table[0]
+    assert array_steps.main([str(write(tmp_path, table))]) == 1

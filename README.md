@@ -171,11 +171,13 @@ below is rendered from that GDS by `make layout-png`.
 ![osc_trim layout](doc/figures/osc_trim_layout.png)
 
 The array holds 511 units of 1.3 um in rows of 32 that share a Metal5 bottom
-plate. The rows of bits 8 to 5 are mirrored about a routing channel at the
-centre, bits 4 to 0 are segments of one row mirrored about its own centre,
-and a ring of shorted dummy units surrounds the array. One TopMetal1 sheet
-joins every top plate to TNODE, and the base capacitor stands beside the
-array. Below it, the mirror and cascode columns are interdigitated with a
+plate. The rows of bits 8 to 5 are mirrored about a channel at the centre,
+bits 4 to 0 are islands of one row mirrored about its own centre, and a ring
+of shorted dummy units surrounds the array. Every row and every island has
+its own switch and keeper beside it, in a strip left of the ring or in the
+channel, so only the static TRIM lines travel; TNODE shields run between
+every two bottom plates (design note 21). One TopMetal1 sheet joins every
+top plate to TNODE, and the base capacitor stands beside the array. Below it, the mirror and cascode columns are interdigitated with a
 dummy at each end, and the comparators, latch, drivers and current switches
 form one cluster with short local wiring (design note 17). Substrate ties
 lie along every NMOS rail.
@@ -220,10 +222,12 @@ The drawn block, its project rule check and its sign-off:
 
     make layout rulecheck && signoff run signoff/osc_trim.toml
 
-Two runs stay outside CI because of their length: `make crossings` runs the
-shortest bench of each block at the crossings of the specification's ranges,
-and `make trim-range` runs the ends of the trim range with 30 mismatch
-samples at slow_cold, fast_hot and the crossings.
+Three runs stay outside CI because of their length: `make crossings` runs
+the shortest bench of each block at the crossings of the specification's
+ranges, `make trim-range` runs the ends of the trim range with 30 mismatch
+samples at slow_cold, fast_hot and the crossings, and `make array-steps`
+measures the steps of the drawn array at its major carries on the
+262.144 kHz range at tt (about 4 minutes of CPU).
 
 ## Sign-off
 
@@ -250,7 +254,7 @@ everything from source, runs `make test` and `make rulecheck`, runs
 | `spice/` | cap_array (typed out by `scripts/cap_array.py`), osc_trim, willow_tick, the logic's kit-cell wrapper, wire-load estimates |
 | `rtl/` | calibration logic in SystemVerilog and its d_cosim top |
 | `benches/` | ngspice decks that the sign-off runs |
-| `scripts/` | generator of the typed-out array netlist, layout rule check, layout picture, trim-range judgement |
+| `scripts/` | generator of the typed-out array netlist, layout rule check, layout picture, trim-range judgement, array carry steps |
 | `simulator/` | the PSP103 guard, a simulator workaround loaded by ngspice (design note 14) |
 | `tests/` | tests of the logic, the measurements, the guard and the generated files; planted faults |
 | `doc/` | design notes, the design review and the layout picture |
