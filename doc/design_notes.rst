@@ -528,6 +528,28 @@ C_base is changed and the run repeated. The fast/slow period ratio lay
 outside the plan's +5% and -2% at 3 sigma at every corner, as the
 oscillator_topology row already records.
 
+Second attempt: the array's switches beside their segments (note 21) took
+the long bottom-plate routes off TNODE at TRIM = 0. ``make trim-range``
+(``SIM_CORES=7``) on the extracted core of commit d8a5627, 200 ns maximum
+step, 30 samples at all six corners (22,185 s of CPU, 53 minutes): the fast
+range at TRIM = 0 at cross_ff_slow_rc spread from 269.8 to 298.5 kHz, mean
+287.0 kHz, and its 3-sigma edge rose to 263.1 kHz, +0.3% against the target
+and still short of +5%. The slow range kept wide margins: TRIM = 0 at least
++30.7% above the target (cross_ff_slow_rc) and TRIM = 511 at least -43.8%
+below it (fast_hot); the fast range at TRIM = 511 lay at -46.6% or below
+(cross_ss_fast_rc).
+
+Third attempt: with that margin at TRIM = 511, C_base went from 15 to 14 um
+square (0.34 to 0.30 pF). ``make trim-range TRIM_CORNERS=cross_ff_slow_rc``
+then put the fast range at TRIM = 0 between 284.0 and 313.4 kHz, mean
+301.6 kHz, with its 3-sigma edge at 276.9 kHz, +5.6% against the target:
+met, with 0.6% to spare. At that crossing the slow range lay at +39.7% and
+-55.4%, and the fast range at TRIM = 511 at -59.5%. Reducing C_base raises
+every untrimmed frequency, so the TRIM = 0 edges at the other corners can
+only move away from the target; the TRIM = 511 edges move towards it by
+less than the 13% that C_base could give, against margins of 43.8% and
+46.6%.
+
 21 Array switches beside every segment
 ======================================
 

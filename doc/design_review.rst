@@ -59,8 +59,9 @@ The table below lists every finding with its present state.
      - A span of 2.0 times C_base leaves no room for the parasitics of the
        timing node, and the slow range ends 2.2% fast at ff, 70 C, 1.08 V.
      - medium
-     - The array spans 2.7 times C_base and every parasitic of the timing
-       node is simulated with the core.
+     - The drawn array adds about 2.0 pF to the timing node against the
+       0.30 pF of C_base (14 um square), and every parasitic of the timing
+       node comes from the extracted core (design notes 17 and 21).
      - osc_period prints ``trim_span`` and the untrimmed frequency at every
        corner.
    * - R5
@@ -198,7 +199,8 @@ The table below lists every finding with its present state.
      - high
      - The comparators, latch, drivers and current switches are drawn as one
        cluster, and C_base is reduced from 18.5 to 15 um square to absorb
-       the timing node's remaining wiring (design note 17).
+       the timing node's remaining wiring (design note 17); it is 14 um
+       since design note 20's third attempt.
      - array_span on the extracted osc_trim at every corner; both calibrate
        benches and osc_period on the extracted core.
    * - R20

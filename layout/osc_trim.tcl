@@ -783,7 +783,7 @@ proc draw_array {} {
     set pitch  1.9
     set skip   3.2                          ;# two plate margins, a shield, two gaps
     set rowp   3.2                          ;# plate, shield and two 0.24 gaps
-    set base   15.0
+    set base   14.0
     set gap    0.24                         ;# Metal5 spacing
 
     set end_ext 1.1

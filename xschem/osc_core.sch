@@ -419,7 +419,7 @@ C {lab_pin.sym} 1020 1150 0 1 {name=l300 lab=VSS}
 T {CLKI is high while TNODE discharges} 1000 1210 0 0 0.2 0.2 {}
 
 T {timing capacitor: sets the period at TRIM 0 with the array's parasitics} 1300 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 750 0 0 {name=Cbase model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 750 0 0 {name=Cbase model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 720 0 1 {name=l301 lab=TNODE}
 C {lab_pin.sym} 1300 780 0 1 {name=l302 lab=VSS}
-T {15u square: 0.34 pF} 1300 810 0 0 0.2 0.2 {}
+T {14u square: 0.30 pF} 1300 810 0 0 0.2 0.2 {}
