@@ -523,7 +523,7 @@ The fast range needs about 9% more untrimmed frequency at that crossing.
 C_base cannot give it alone, because part of the fast range's period at
 TRIM = 0 is comparator and latch delay that C_base does not set (the fast
 range runs 21.6% slower than one eighth of the slow range at tt). The
-row stays in signoff/pending (trim_range_fast) until the core's delay or
+row stood in signoff/pending (trim_range_fast) until the core's delay or
 C_base is changed and the run repeated. The fast/slow period ratio lay
 outside the plan's +5% and -2% at 3 sigma at every corner, as the
 oscillator_topology row already records.
@@ -543,12 +543,14 @@ Third attempt: with that margin at TRIM = 511, C_base went from 15 to 14 um
 square (0.34 to 0.30 pF). ``make trim-range TRIM_CORNERS=cross_ff_slow_rc``
 then put the fast range at TRIM = 0 between 284.0 and 313.4 kHz, mean
 301.6 kHz, with its 3-sigma edge at 276.9 kHz, +5.6% against the target:
-met, with 0.6% to spare. At that crossing the slow range lay at +39.7% and
--55.4%, and the fast range at TRIM = 511 at -59.5%. Reducing C_base raises
-every untrimmed frequency, so the TRIM = 0 edges at the other corners can
-only move away from the target; the TRIM = 511 edges move towards it by
-less than the 13% that C_base could give, against margins of 43.8% and
-46.6%.
+met, with 0.6% to spare. The whole ``make trim-range SIM_CORES=6`` on
+commit eed56bc (all six corners, 30 samples, 20,357 s of CPU, 57 minutes)
+then met the rule at every end: the slow range at least +39.7% above the
+target at TRIM = 0 (cross_ff_slow_rc) and -42.9% below it at TRIM = 511
+(fast_hot), the fast range +5.6% at TRIM = 0 (cross_ff_slow_rc) and -45.9%
+at TRIM = 511 (cross_ss_fast_rc), 3 sigma included. The fast/slow period
+ratio stays outside the plan's -2% to +5% at every corner
+(oscillator_topology).
 
 21 Array switches beside every segment
 ======================================
@@ -571,27 +573,29 @@ reaches to the same gap from the two outer islands. Each segment's plate
 then couples to TNODE in proportion to its length, which only raises the
 weight of a unit.
 
-The carry steps below come from ``make array-steps`` (bench
-``benches/array_steps.sp`` on the extracted osc_trim at tt, 262.144 kHz
-range, 200 ns maximum step, judged by ``scripts/array_steps.py``), in mean
-steps from TRIM = 0 to 511 (12.37 ns). The earlier figures are those of
-note 18, measured the same way but over codes 0 to 255.
+The carry steps below come from ``make array-steps`` on commit eed56bc
+(bench ``benches/array_steps.sp`` on the extracted osc_trim at tt,
+262.144 kHz range, 200 ns maximum step, judged by
+``scripts/array_steps.py``; C_base at 14 um, note 20), in mean steps from
+TRIM = 0 to 511 (12.39 ns). The earlier figures are those of note 18,
+measured the same way but over codes 0 to 255.
 
 ===============  ===================  ===================
 Step             Switches in the      Switches beside
                  core (note 18)       each segment
 ===============  ===================  ===================
-bit 0 alone      6.5 (32 kHz range)   1.13
-15 to 16                              0.45
-31 to 32         6.4                  1.56
-63 to 64         14.5                 1.94
-127 to 128       16.1                 1.90
-255 to 256       17.7                 1.70
+bit 0 alone      6.5 (32 kHz range)   1.09
+15 to 16                              0.51
+31 to 32         6.4                  1.50
+63 to 64         14.5                 1.95
+127 to 128       16.1                 1.82
+255 to 256       17.7                 1.66
 ===============  ===================  ===================
 
-The steps depend little on the maximum step: a copy of the bench at 50 ns
-for codes 63 and 64 gave periods 0.11% longer and a step of 23.18 ns,
-against 24.01 ns at 200 ns (1.87 against 1.94 mean steps).
+The steps depend little on the maximum step: on the core of commit d8a5627
+(C_base 15 um), a copy of the bench at 50 ns for codes 63 and 64 gave
+periods 0.11% longer and a step of 23.18 ns, against 24.01 ns at 200 ns
+(1.87 against 1.94 mean steps of 12.37 ns).
 
 A one-off calculation from the extracted coupling capacitances (idle plates
 taken at TNODE, selected plates and every other net at ground; not a
@@ -602,11 +606,11 @@ not scale with it: bits 0 to 5 have ten segments against the two of bit 6.
 That was not checked separately.
 
 Removing the long routes also removed their load on TNODE at TRIM = 0, so
-the array spans more: array_span on the extracted block is 3.66, 3.70 and
-3.39 at tt, slow_cold and fast_hot (2.84, 2.93 and 2.68 before), with the
-32.768 kHz periods at TRIM = 0 and 511 at 19.1 and 70.0 us at tt. The drawn
-block grew from 12,639 to 14,252 um2. In a fixed-seed mismatch run of both
-calibrations at tt on the extracted block (five samples each, ``signoff sim
+the array spans more: array_span on the extracted block of commit d8a5627
+was 3.66, 3.70 and 3.39 at tt, slow_cold and fast_hot (2.84, 2.93 and 2.68
+before), with the 32.768 kHz periods at TRIM = 0 and 511 at 19.1 and
+70.0 us at tt. The drawn block grew from 12,639 to 14,252 um2. In a fixed-seed mismatch run of both
+calibrations at tt on the extracted block of commit d8a5627 (five samples each, ``signoff sim
 signoff/willow_tick.toml calibrate_fast calibrate_slow --corner tt
 --samples 5``, one run while designing; the CI figures are in the README),
 the 262.144 kHz range ended between -0.52% and -0.26%

@@ -96,12 +96,13 @@ The table below lists every finding with its present state.
        mismatch of the reference, mirrors and comparators, so a slow part
        at the slowest corner could sit at TRIM = 0 and miss.
      - medium
-     - Not closed. ``make trim-range`` runs the ends of the trim range with
-       30 mismatch samples at slow_cold, fast_hot and four crossings on the
-       extracted core. The slow range meets the rule, but the fast range at
-       TRIM = 0 misses it at cross_ff_slow_rc by 8.7% (design note 20,
-       signoff/pending trim_range_fast). The model's mismatch terms at every
-       corner are still to come (signoff/pending, trim_range_mismatch).
+     - ``make trim-range`` runs the ends of the trim range with 30
+       mismatch samples at slow_cold, fast_hot and four crossings on the
+       extracted core. After the array change of design note 21 and C_base
+       at 14 um, both ranges meet the rule at every corner, the fast range
+       at TRIM = 0 by 0.6% at cross_ff_slow_rc (design note 20). The
+       model's mismatch terms at every corner are still to come
+       (signoff/pending, trim_range_mismatch).
      - ``make trim-range`` (outside CI); osc_period at every corner; the
        model (not built yet).
    * - R10

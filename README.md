@@ -36,32 +36,33 @@ wiring capacitance and no wire resistance. The other blocks are schematic
 netlists with junction areas, joined by the wire-load estimates of
 `spice/wireload.spice` for the routes that no layout holds yet. Every figure
 in the first two tables was printed by one run of `.ci/run` on a clean clone
-of commit f371196 (52 minutes on 8 cores, SIGNOFF PASS for osc_trim and
+of commit eed56bc (36 minutes on 8 cores, SIGNOFF PASS for osc_trim and
 SIGNOFF OPEN for willow_tick): `signoff run` whole for the rows, and
 `signoff sim` for the block benches. The column "Run" names the bench of
 `signoff/willow_tick.toml` inside that run. The benches run at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with the
-simulator set-up of design notes 14 and 19. Two of the five mismatch samples
-on the 262.144 kHz range miss their limit (design note 18, signoff/pending).
+simulator set-up of design notes 14 and 19. Every row that this issue of the
+circuit carries is met at every corner; the rows of the error model and the
+logic flow are not built yet (signoff/pending).
 
 The table below gives the rows of the specification.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Calibrated error, 32.768 kHz | within 2% | -0.21% | -0.07% | +0.14% | calibrate_slow |
-| Calibrated error, 262.144 kHz | within 3% | -0.37% | -0.24% | -0.00% | calibrate_fast |
-| Trim word after calibration, 32.768 kHz | | 100 | 81 | 144 | calibrate_slow |
-| Trim word after calibration, 262.144 kHz | | 65 | 72 | 65 | calibrate_fast |
-| Periods, request to DONE, 32.768 kHz | at most 96 | 59 | 62 | 60 | calibrate_slow |
-| Periods, request to DONE, 262.144 kHz | at most 96 | 63 | 59 | 59 | calibrate_fast |
+| Calibrated error, 32.768 kHz | within 2% | -0.17% | -0.11% | +0.47% | calibrate_slow |
+| Calibrated error, 262.144 kHz | within 3% | -0.36% | +0.09% | -0.41% | calibrate_fast |
+| Trim word after calibration, 32.768 kHz | | 125 | 108 | 163 | calibrate_slow |
+| Trim word after calibration, 262.144 kHz | | 89 | 93 | 93 | calibrate_fast |
+| Periods, request to DONE, 32.768 kHz | at most 96 | 62 | 59 | 59 | calibrate_slow |
+| Periods, request to DONE, 262.144 kHz | at most 96 | 59 | 60 | 61 | calibrate_fast |
 | Supply power after DONE, 32.768 kHz | at most 0.6 uW at tt | 0.36 uW | 0.22 uW | 0.78 uW | calibrate_slow |
 | Supply power after DONE, 262.144 kHz | at most 1.6 uW at tt | 0.74 uW | 0.42 uW | 1.48 uW | calibrate_fast |
-| Start-up, 32.768 kHz | at most 1000 us | 33.1 us | 38.4 us | 29.5 us | startup |
-| Start-up, 262.144 kHz | at most 1000 us | 27.7 us | 30.4 us | 22.5 us | startup |
+| Start-up, 32.768 kHz | at most 1000 us | 30.1 us | 34.1 us | 28.1 us | startup |
+| Start-up, 262.144 kHz | at most 1000 us | 26.6 us | 32.0 us | 24.3 us | startup |
 | Reference settling | at most 300 us | 54.5 us | 61.1 us | 50.4 us | ref_startup |
 | Comparator phase margin | at least 60 deg | 91.1 deg | 91.0 deg | 93.1 deg | comparator_loop |
-| Mismatch, 5 samples at tt, 32.768 kHz | within 2% | -0.09% to +0.86% | | | calibrate_slow |
-| Mismatch, 5 samples at tt, 262.144 kHz | within 3% | -0.33% to +3.85%, 2 outside | | | calibrate_fast |
+| Mismatch, 5 samples at tt, 32.768 kHz | within 2% | -0.26% to +0.17% | | | calibrate_slow |
+| Mismatch, 5 samples at tt, 262.144 kHz | within 3% | -0.60% to -0.30% | | | calibrate_fast |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic_bench (Icarus) |
 | Model sigma/mean, agreement, logic flow | | not built | | | |
 
@@ -74,12 +75,12 @@ meant to close it is not in the core yet (design note 16).
 
 | Figure | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| Untrimmed frequency, slow range | 48.7 kHz | 46.6 kHz | 55.4 kHz | osc_period |
-| Untrimmed frequency, fast range | 320.3 kHz | 327.5 kHz | 321.3 kHz | osc_period |
-| Period ratio T(511)/T(0), slow range | 2.84 | 2.93 | 2.68 | osc_period |
-| Fast/slow period ratio against 1/8, code 0 and 511 | +21.6%, +5.8% | +13.9%, +0.9% | +38.0%, +21.7% | osc_period |
+| Untrimmed frequency, slow range | 55.7 kHz | 53.1 kHz | 61.4 kHz | osc_period |
+| Untrimmed frequency, fast range | 350.9 kHz | 359.4 kHz | 352.5 kHz | osc_period |
+| Period ratio T(511)/T(0), slow range | 3.84 | 3.89 | 3.55 | osc_period |
+| Fast/slow period ratio against 1/8, code 0 and 511 | +27.0%, +5.4% | +18.3%, +1.1% | +39.4%, +20.9% | osc_period |
 | TDC null error | 0.14% | 0.17% | 0.02% | tdc_null |
-| V0, lowest B, highest A | 343, 143, 520 mV | 285, 130, 477 mV | 440, 132, 620 mV | tdc_null |
+| V0, lowest B, highest A | 343, 143, 520 mV | 285, 130, 477 mV | 440, 132, 619 mV | tdc_null |
 | Comparator residual offset | -0.008 mV | -0.008 mV | 0.10 mV | tdc_null |
 | VB1, VB2/VB1 | 513 mV, 0.30 | 449 mV, 0.30 | 635 mV, 0.30 | divider |
 | VB1 settling after SEN rises | 10.6 us | 14.6 us | 10.5 us | divider |
@@ -100,8 +101,8 @@ HBTs that a corner does not name take the kit's typical models.
 | cross_ff_slow_rc | ff | 1.2 V | 27 C | wcs | typical |
 
 The osc_period figures come from `signoff sim benches/crossings.toml
-osc_period` on the extracted osc_trim of commit bea3ee1, with the 1 us
-maximum step used before design note 19. The other figures come from one
+osc_period` on the extracted osc_trim of commit eed56bc, with the 200 ns
+maximum step of design note 19. The other figures come from one
 run of `make crossings` on the schematics of commit 6d8d30f, whose blocks
 other than osc_core are unchanged since. No block stopped working, and both
 rows of the specification that these benches carry are met at every
@@ -111,41 +112,40 @@ crossing.
 |---|---|---|---|---|---|---|
 | Reference settling | at most 300 us | 58.2 us | 54.8 us | 52.6 us | 56.8 us | ref_startup |
 | Comparator phase margin | at least 60 deg | 91.0 deg | 93.1 deg | 91.0 deg | 91.1 deg | comparator_loop |
-| Untrimmed frequency, slow range | | 51.5 kHz | 54.8 kHz | 54.6 kHz | 44.8 kHz | osc_period |
-| Untrimmed frequency, fast range | | 366.3 kHz | 322.1 kHz | 370.1 kHz | 277.3 kHz | osc_period |
-| Period ratio T(511)/T(0), slow range | | 2.87 | 2.69 | 2.78 | 2.89 | osc_period |
-| Fast/slow period ratio against 1/8, code 0 and 511 | | +12.4%, +1.0% | +36.1%, +20.1% | +18.1%, +3.9% | +29.3%, +10.9% | osc_period |
+| Untrimmed frequency, slow range | | 58.5 kHz | 60.8 kHz | 62.5 kHz | 51.1 kHz | osc_period |
+| Untrimmed frequency, fast range | | 402.6 kHz | 355.0 kHz | 406.7 kHz | 302.8 kHz | osc_period |
+| Period ratio T(511)/T(0), slow range | | 3.86 | 3.57 | 3.81 | 3.84 | osc_period |
+| Fast/slow period ratio against 1/8, code 0 and 511 | | +16.3%, +1.0% | +37.0%, +19.2% | +22.8%, +3.4% | +34.9%, +10.4% | osc_period |
 | TDC null error, slow and fast range | | 0.12%, 0.16% | 0.04%, 0.13% | 0.04%, 0.09% | 0.24%, 0.34% | tdc_null |
 | VB1, VB2/VB1 | | 449 mV, 0.30 | 611 mV, 0.30 | 509 mV, 0.30 | 521 mV, 0.30 | divider |
 | VB1 settling after SEN rises | | 13.5 us | 8.6 us | 10.8 us | 13.5 us | divider |
 | sense_bias current, SEN high and low | | 152, 0.05 nA | 253, 1.38 nA | 209, 0.23 nA | 178, 0.44 nA | divider |
 
 The slowest untrimmed point of both ranges is cross_ff_slow_rc, not a
-locked corner. Its fast range sits only 5.8% above the target before
-mismatch, and the trim range with mismatch is judged there too (design
-note 20).
+locked corner. Its fast range sits 15.5% above the target before mismatch,
+and the trim range with mismatch is judged there too (design note 20).
 
-The trim range with mismatch comes from one run of `make trim-range` on the
-extracted osc_trim of commit bea3ee1, with the 1 us maximum step used before
-design note 19: the ends of the trim range on both ranges with 30
-fixed-seed mismatch samples at slow_cold, fast_hot and the four crossings
-(21,600 s of CPU, 102 minutes). The table below gives, for each end of each
-range, the corner whose 3-sigma edge lies closest to the target. The
-fast range misses the rule at TRIM = 0 (signoff/pending, trim_range_fast).
+The trim range with mismatch comes from one run of `make trim-range
+SIM_CORES=6` on the extracted osc_trim of commit eed56bc, with the 200 ns
+maximum step: the ends of the trim range on both ranges with 30 fixed-seed
+mismatch samples at slow_cold, fast_hot and the four crossings (20,357 s of
+CPU, 57 minutes). The table below gives, for each end of each range, the
+corner whose 3-sigma edge lies closest to the target. Every end meets the
+rule; the fast range at TRIM = 0 does so by 0.6% (design note 20).
 
 | Range, code | Rule | Worst corner | Mean | 3 sigma | Edge | Against target | Result |
 |---|---|---|---|---|---|---|---|
-| 32.768 kHz, TRIM = 0 | at least 5% above target | cross_ff_slow_rc | 44.80 kHz | 5.20 kHz | 39.61 kHz | +20.9% | met |
-| 32.768 kHz, TRIM = 511 | below target | fast_hot | 20.68 kHz | 1.94 kHz | 22.62 kHz | -31.0% | met |
-| 262.144 kHz, TRIM = 0 | at least 5% above target | cross_ff_slow_rc | 276.84 kHz | 24.49 kHz | 252.35 kHz | -3.7% | missed |
-| 262.144 kHz, TRIM = 511 | below target | cross_ss_fast_rc | 150.85 kHz | 17.52 kHz | 168.36 kHz | -35.8% | met |
+| 32.768 kHz, TRIM = 0 | at least 5% above target | cross_ff_slow_rc | 50.65 kHz | 4.88 kHz | 45.78 kHz | +39.7% | met |
+| 32.768 kHz, TRIM = 511 | below target | fast_hot | 17.22 kHz | 1.48 kHz | 18.70 kHz | -42.9% | met |
+| 262.144 kHz, TRIM = 0 | at least 5% above target | cross_ff_slow_rc | 301.56 kHz | 24.69 kHz | 276.87 kHz | +5.6% | met |
+| 262.144 kHz, TRIM = 511 | below target | cross_ss_fast_rc | 126.63 kHz | 15.26 kHz | 141.88 kHz | -45.9% | met |
 
 The CPU time of each bench at tt is given below, measured on the schematic
 core of commit 0f367ed with `/usr/bin/time` around `signoff sim ... --corner
 tt --samples 0`, with no more than six benches running at once on 8 cores.
 On the extracted core of commit bea3ee1, with the 1 us maximum step used
 before design note 19, both calibrations at tt took 1149 s of CPU together.
-The whole `.ci/run` of commit f371196, with the 200 ns step, took 52 minutes
+The whole `.ci/run` of commit eed56bc, with the 200 ns step, took 36 minutes
 on 8 cores. Both full calibrations and the startup bench miss
 their aims of 5 and 1 CPU minutes (signoff/pending, cpu_time), because the
 PSP103 model's load takes 90% of the time at the step that the figures need.
@@ -192,15 +192,17 @@ pairs where both lines are wide and judges LU.b by whole shapes, so
 tool rows).
 
 The figures of the drawn block below come from `signoff run
-signoff/osc_trim.toml` in the `.ci/run` of commit f371196 (SIGNOFF PASS),
-on the extracted netlist.
+signoff/osc_trim.toml` in the `.ci/run` of commit eed56bc (SIGNOFF PASS),
+on the extracted netlist, with C_base at 14 um square; the carry step comes
+from one run of `make array-steps` on the same commit, outside CI.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Period at TRIM = 0 and 511, 32.768 kHz range | | 20.5, 58.3 us | 21.4, 62.8 us | 18.0, 48.3 us |
-| array_span, T(511)/T(0) | at least 2.5 | 2.84 | 2.93 | 2.68 |
-| Area | | 12,639 um2 | | |
-| Extracted wiring capacitance | | 1051 fF | | |
+| Period at TRIM = 0 and 511, 32.768 kHz range | | 17.9, 68.8 us | 18.8, 73.3 us | 16.3, 57.8 us |
+| array_span, T(511)/T(0) | at least 2.5 | 3.84 | 3.89 | 3.55 |
+| Largest carry step, 262.144 kHz range, in mean steps | | 1.95 | | |
+| Area | | 14,122 um2 | | |
+| Extracted wiring capacitance | | 1198 fF | | |
 | Kit DRC violations, LVS | 0, match | 0, match | | |
 | Project rule check (LU.b, wide-metal spacing) | 0 | 0 | | |
 
