@@ -66,37 +66,19 @@ C {lab_pin.sym} 620 -170 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 -200 0 1 {name=l36 lab=VSS}
 T {0.3u/20u: strong inversion, VNC above VNG by a Vdsat} 600 -140 0 0 0.2 0.2 {}
 
-T {range gate switches: range units see VPG/VNG only when RNG is high} 900 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=Mgp1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -430 0 1 {name=l37 lab=VPG}
-C {lab_pin.sym} 880 -400 0 0 {name=l38 lab=RNGB}
-C {lab_pin.sym} 920 -370 0 1 {name=l39 lab=VPGR}
-C {lab_pin.sym} 920 -400 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=Mgp2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -330 0 1 {name=l41 lab=VPG}
-C {lab_pin.sym} 880 -300 0 0 {name=l42 lab=RNG}
-C {lab_pin.sym} 920 -270 0 1 {name=l43 lab=VPGR}
-C {lab_pin.sym} 920 -300 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=Mgp3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -230 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 880 -200 0 0 {name=l46 lab=RNG}
-C {lab_pin.sym} 920 -170 0 1 {name=l47 lab=VPGR}
-C {lab_pin.sym} 920 -200 0 1 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=Mgn1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -430 0 1 {name=l49 lab=VNG}
-C {lab_pin.sym} 1180 -400 0 0 {name=l50 lab=RNG}
-C {lab_pin.sym} 1220 -370 0 1 {name=l51 lab=VNGR}
-C {lab_pin.sym} 1220 -400 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=Mgn2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -330 0 1 {name=l53 lab=VNG}
-C {lab_pin.sym} 1180 -300 0 0 {name=l54 lab=RNGB}
-C {lab_pin.sym} 1220 -270 0 1 {name=l55 lab=VNGR}
-C {lab_pin.sym} 1220 -300 0 1 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=Mgn3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 1 {name=l57 lab=VNGR}
-C {lab_pin.sym} 1180 -200 0 0 {name=l58 lab=RNGB}
-C {lab_pin.sym} 1220 -170 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 1220 -200 0 1 {name=l60 lab=VSS}
+T {range switches: the range units stay biased and are cut at their drains} 900 -480 0 0 0.3 0.3 {}
+T {gates never leave VPG and VNG, so a RANGE edge puts no gate charge on them} 900 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -350 0 0 {name=Msrp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -380 0 1 {name=l37 lab=PSRC}
+C {lab_pin.sym} 880 -350 0 0 {name=l38 lab=RNGB}
+C {lab_pin.sym} 920 -320 0 1 {name=l39 lab=PSRCR}
+C {lab_pin.sym} 920 -350 0 1 {name=l40 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=Msrn l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 1 {name=l41 lab=NSNKR}
+C {lab_pin.sym} 880 -200 0 0 {name=l42 lab=RNG}
+C {lab_pin.sym} 920 -170 0 1 {name=l43 lab=NSNK}
+C {lab_pin.sym} 920 -200 0 1 {name=l44 lab=VSS}
+T {0.3u/0.13u: 160 nA at most, a few mV across} 900 -130 0 0 0.2 0.2 {}
 
 T {charge sources: unit 0 always on, units 1 to 8 with RNG} 0 0 0 0 0.3 0.3 {}
 T {nine units on the fast range, because the comparator delay does not scale with the slope} 0 30 0 0 0.2 0.2 {}
@@ -112,83 +94,83 @@ C {lab_pin.sym} 20 230 0 1 {name=l67 lab=PSRC}
 C {lab_pin.sym} 20 200 0 1 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 100 0 0 {name=Mpm1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 70 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 130 100 0 0 {name=l70 lab=VPGR}
+C {lab_pin.sym} 130 100 0 0 {name=l70 lab=VPG}
 C {lab_pin.sym} 170 130 0 1 {name=l71 lab=pc1}
 C {lab_pin.sym} 170 100 0 1 {name=l72 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 200 0 0 {name=Mpc1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 170 0 1 {name=l73 lab=pc1}
 C {lab_pin.sym} 130 200 0 0 {name=l74 lab=VPC}
-C {lab_pin.sym} 170 230 0 1 {name=l75 lab=PSRC}
+C {lab_pin.sym} 170 230 0 1 {name=l75 lab=PSRCR}
 C {lab_pin.sym} 170 200 0 1 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=Mpm2 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 280 100 0 0 {name=l78 lab=VPGR}
+C {lab_pin.sym} 280 100 0 0 {name=l78 lab=VPG}
 C {lab_pin.sym} 320 130 0 1 {name=l79 lab=pc2}
 C {lab_pin.sym} 320 100 0 1 {name=l80 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=Mpc2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l81 lab=pc2}
 C {lab_pin.sym} 280 200 0 0 {name=l82 lab=VPC}
-C {lab_pin.sym} 320 230 0 1 {name=l83 lab=PSRC}
+C {lab_pin.sym} 320 230 0 1 {name=l83 lab=PSRCR}
 C {lab_pin.sym} 320 200 0 1 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 0 {name=Mpm3 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 70 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 430 100 0 0 {name=l86 lab=VPGR}
+C {lab_pin.sym} 430 100 0 0 {name=l86 lab=VPG}
 C {lab_pin.sym} 470 130 0 1 {name=l87 lab=pc3}
 C {lab_pin.sym} 470 100 0 1 {name=l88 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 200 0 0 {name=Mpc3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 170 0 1 {name=l89 lab=pc3}
 C {lab_pin.sym} 430 200 0 0 {name=l90 lab=VPC}
-C {lab_pin.sym} 470 230 0 1 {name=l91 lab=PSRC}
+C {lab_pin.sym} 470 230 0 1 {name=l91 lab=PSRCR}
 C {lab_pin.sym} 470 200 0 1 {name=l92 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=Mpm4 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l93 lab=VDD}
-C {lab_pin.sym} 580 100 0 0 {name=l94 lab=VPGR}
+C {lab_pin.sym} 580 100 0 0 {name=l94 lab=VPG}
 C {lab_pin.sym} 620 130 0 1 {name=l95 lab=pc4}
 C {lab_pin.sym} 620 100 0 1 {name=l96 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=Mpc4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l97 lab=pc4}
 C {lab_pin.sym} 580 200 0 0 {name=l98 lab=VPC}
-C {lab_pin.sym} 620 230 0 1 {name=l99 lab=PSRC}
+C {lab_pin.sym} 620 230 0 1 {name=l99 lab=PSRCR}
 C {lab_pin.sym} 620 200 0 1 {name=l100 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 100 0 0 {name=Mpm5 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 70 0 1 {name=l101 lab=VDD}
-C {lab_pin.sym} 730 100 0 0 {name=l102 lab=VPGR}
+C {lab_pin.sym} 730 100 0 0 {name=l102 lab=VPG}
 C {lab_pin.sym} 770 130 0 1 {name=l103 lab=pc5}
 C {lab_pin.sym} 770 100 0 1 {name=l104 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 200 0 0 {name=Mpc5 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 170 0 1 {name=l105 lab=pc5}
 C {lab_pin.sym} 730 200 0 0 {name=l106 lab=VPC}
-C {lab_pin.sym} 770 230 0 1 {name=l107 lab=PSRC}
+C {lab_pin.sym} 770 230 0 1 {name=l107 lab=PSRCR}
 C {lab_pin.sym} 770 200 0 1 {name=l108 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=Mpm6 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} 880 100 0 0 {name=l110 lab=VPGR}
+C {lab_pin.sym} 880 100 0 0 {name=l110 lab=VPG}
 C {lab_pin.sym} 920 130 0 1 {name=l111 lab=pc6}
 C {lab_pin.sym} 920 100 0 1 {name=l112 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=Mpc6 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l113 lab=pc6}
 C {lab_pin.sym} 880 200 0 0 {name=l114 lab=VPC}
-C {lab_pin.sym} 920 230 0 1 {name=l115 lab=PSRC}
+C {lab_pin.sym} 920 230 0 1 {name=l115 lab=PSRCR}
 C {lab_pin.sym} 920 200 0 1 {name=l116 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1050 100 0 0 {name=Mpm7 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 70 0 1 {name=l117 lab=VDD}
-C {lab_pin.sym} 1030 100 0 0 {name=l118 lab=VPGR}
+C {lab_pin.sym} 1030 100 0 0 {name=l118 lab=VPG}
 C {lab_pin.sym} 1070 130 0 1 {name=l119 lab=pc7}
 C {lab_pin.sym} 1070 100 0 1 {name=l120 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1050 200 0 0 {name=Mpc7 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 170 0 1 {name=l121 lab=pc7}
 C {lab_pin.sym} 1030 200 0 0 {name=l122 lab=VPC}
-C {lab_pin.sym} 1070 230 0 1 {name=l123 lab=PSRC}
+C {lab_pin.sym} 1070 230 0 1 {name=l123 lab=PSRCR}
 C {lab_pin.sym} 1070 200 0 1 {name=l124 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=Mpm8 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l125 lab=VDD}
-C {lab_pin.sym} 1180 100 0 0 {name=l126 lab=VPGR}
+C {lab_pin.sym} 1180 100 0 0 {name=l126 lab=VPG}
 C {lab_pin.sym} 1220 130 0 1 {name=l127 lab=pc8}
 C {lab_pin.sym} 1220 100 0 1 {name=l128 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=Mpc8 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l129 lab=pc8}
 C {lab_pin.sym} 1180 200 0 0 {name=l130 lab=VPC}
-C {lab_pin.sym} 1220 230 0 1 {name=l131 lab=PSRC}
+C {lab_pin.sym} 1220 230 0 1 {name=l131 lab=PSRCR}
 C {lab_pin.sym} 1220 200 0 1 {name=l132 lab=VDD}
 
 T {discharge sinks: same split as the sources} 0 300 0 0 0.3 0.3 {}
@@ -203,83 +185,83 @@ C {lab_pin.sym} -20 500 0 0 {name=l138 lab=VNG}
 C {lab_pin.sym} 20 530 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l140 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 400 0 0 {name=Mnc1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 170 370 0 1 {name=l141 lab=NSNK}
+C {lab_pin.sym} 170 370 0 1 {name=l141 lab=NSNKR}
 C {lab_pin.sym} 130 400 0 0 {name=l142 lab=VNC}
 C {lab_pin.sym} 170 430 0 1 {name=l143 lab=nc1}
 C {lab_pin.sym} 170 400 0 1 {name=l144 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 500 0 0 {name=Mnm1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 470 0 1 {name=l145 lab=nc1}
-C {lab_pin.sym} 130 500 0 0 {name=l146 lab=VNGR}
+C {lab_pin.sym} 130 500 0 0 {name=l146 lab=VNG}
 C {lab_pin.sym} 170 530 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 170 500 0 1 {name=l148 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=Mnc2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=l149 lab=NSNK}
+C {lab_pin.sym} 320 370 0 1 {name=l149 lab=NSNKR}
 C {lab_pin.sym} 280 400 0 0 {name=l150 lab=VNC}
 C {lab_pin.sym} 320 430 0 1 {name=l151 lab=nc2}
 C {lab_pin.sym} 320 400 0 1 {name=l152 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=Mnm2 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l153 lab=nc2}
-C {lab_pin.sym} 280 500 0 0 {name=l154 lab=VNGR}
+C {lab_pin.sym} 280 500 0 0 {name=l154 lab=VNG}
 C {lab_pin.sym} 320 530 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 320 500 0 1 {name=l156 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 400 0 0 {name=Mnc3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 370 0 1 {name=l157 lab=NSNK}
+C {lab_pin.sym} 470 370 0 1 {name=l157 lab=NSNKR}
 C {lab_pin.sym} 430 400 0 0 {name=l158 lab=VNC}
 C {lab_pin.sym} 470 430 0 1 {name=l159 lab=nc3}
 C {lab_pin.sym} 470 400 0 1 {name=l160 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 500 0 0 {name=Mnm3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 470 0 1 {name=l161 lab=nc3}
-C {lab_pin.sym} 430 500 0 0 {name=l162 lab=VNGR}
+C {lab_pin.sym} 430 500 0 0 {name=l162 lab=VNG}
 C {lab_pin.sym} 470 530 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 470 500 0 1 {name=l164 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=Mnc4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l165 lab=NSNK}
+C {lab_pin.sym} 620 370 0 1 {name=l165 lab=NSNKR}
 C {lab_pin.sym} 580 400 0 0 {name=l166 lab=VNC}
 C {lab_pin.sym} 620 430 0 1 {name=l167 lab=nc4}
 C {lab_pin.sym} 620 400 0 1 {name=l168 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=Mnm4 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l169 lab=nc4}
-C {lab_pin.sym} 580 500 0 0 {name=l170 lab=VNGR}
+C {lab_pin.sym} 580 500 0 0 {name=l170 lab=VNG}
 C {lab_pin.sym} 620 530 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 620 500 0 1 {name=l172 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 400 0 0 {name=Mnc5 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 370 0 1 {name=l173 lab=NSNK}
+C {lab_pin.sym} 770 370 0 1 {name=l173 lab=NSNKR}
 C {lab_pin.sym} 730 400 0 0 {name=l174 lab=VNC}
 C {lab_pin.sym} 770 430 0 1 {name=l175 lab=nc5}
 C {lab_pin.sym} 770 400 0 1 {name=l176 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 500 0 0 {name=Mnm5 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 470 0 1 {name=l177 lab=nc5}
-C {lab_pin.sym} 730 500 0 0 {name=l178 lab=VNGR}
+C {lab_pin.sym} 730 500 0 0 {name=l178 lab=VNG}
 C {lab_pin.sym} 770 530 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 770 500 0 1 {name=l180 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=Mnc6 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 370 0 1 {name=l181 lab=NSNK}
+C {lab_pin.sym} 920 370 0 1 {name=l181 lab=NSNKR}
 C {lab_pin.sym} 880 400 0 0 {name=l182 lab=VNC}
 C {lab_pin.sym} 920 430 0 1 {name=l183 lab=nc6}
 C {lab_pin.sym} 920 400 0 1 {name=l184 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=Mnm6 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l185 lab=nc6}
-C {lab_pin.sym} 880 500 0 0 {name=l186 lab=VNGR}
+C {lab_pin.sym} 880 500 0 0 {name=l186 lab=VNG}
 C {lab_pin.sym} 920 530 0 1 {name=l187 lab=VSS}
 C {lab_pin.sym} 920 500 0 1 {name=l188 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 400 0 0 {name=Mnc7 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1070 370 0 1 {name=l189 lab=NSNK}
+C {lab_pin.sym} 1070 370 0 1 {name=l189 lab=NSNKR}
 C {lab_pin.sym} 1030 400 0 0 {name=l190 lab=VNC}
 C {lab_pin.sym} 1070 430 0 1 {name=l191 lab=nc7}
 C {lab_pin.sym} 1070 400 0 1 {name=l192 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 500 0 0 {name=Mnm7 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 470 0 1 {name=l193 lab=nc7}
-C {lab_pin.sym} 1030 500 0 0 {name=l194 lab=VNGR}
+C {lab_pin.sym} 1030 500 0 0 {name=l194 lab=VNG}
 C {lab_pin.sym} 1070 530 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 1070 500 0 1 {name=l196 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Mnc8 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l197 lab=NSNK}
+C {lab_pin.sym} 1220 370 0 1 {name=l197 lab=NSNKR}
 C {lab_pin.sym} 1180 400 0 0 {name=l198 lab=VNC}
 C {lab_pin.sym} 1220 430 0 1 {name=l199 lab=nc8}
 C {lab_pin.sym} 1220 400 0 1 {name=l200 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=Mnm8 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l201 lab=nc8}
-C {lab_pin.sym} 1180 500 0 0 {name=l202 lab=VNGR}
+C {lab_pin.sym} 1180 500 0 0 {name=l202 lab=VNG}
 C {lab_pin.sym} 1220 530 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 1220 500 0 1 {name=l204 lab=VSS}
 
