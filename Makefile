@@ -57,7 +57,7 @@ BLOCK_BENCHES := ref_startup divider osc_period tdc_null comparator_loop
 SIM_CORES     ?= 3
 TRIM_SAMPLES  ?= 30
 
-.PHONY: crossings trim-range array-steps
+.PHONY: crossings trim-range array-steps range-edge
 
 crossings: netlist simulator layout
 	@mkdir -p $(BUILD)/logs
@@ -94,3 +94,13 @@ array-steps: netlist simulator layout
 		> $(BUILD)/logs/array_steps.txt; \
 	result=$$?; cat $(BUILD)/logs/array_steps.txt; \
 	[ $$status -eq 0 ] && [ $$result -eq 0 ]
+
+# -----------------------------------------------------------------------------
+# Calibration requested on a RANGE edge at slow_cold, outside CI
+# -----------------------------------------------------------------------------
+range-edge: netlist logic simulator layout
+	@mkdir -p $(BUILD)/logs
+	/usr/bin/time -o $(BUILD)/logs/range_edge.time -f 'cpu_s = %U + %S, wall_s = %e' \
+		signoff sim benches/range_edge.toml calibrate_range_edge --corner slow_cold \
+		--samples 0 --out $(BUILD)/range_edge > $(BUILD)/logs/range_edge.log 2>&1; \
+	status=$$?; cat $(BUILD)/logs/range_edge.log $(BUILD)/logs/range_edge.time; exit $$status

@@ -46,11 +46,10 @@ save v(clk)
 foreach code 0 1
   alterparam code = $code
   reset
-  let t_stop = 100e-6 + 6 * (19e-6 + 46e-6 * $code)
-  tran 10n $&t_stop 0 200n
-  meas tran t_a when v(clk)=$&half_vdd rise=2
-  meas tran t_b when v(clk)=$&half_vdd rise=5
-  let period_us = (t_b - t_a) / 3 * 1e6
+  let t_est = 20e-6 + 51.1e-6 * $code
+  set period_case = "code $code"
+  .include $ROOT/benches/measure_period.inc
+  let period_us = period * 1e6
   if $code = 0
     echo "period_us_0 = $&period_us"
     set p0 = "$&period_us"

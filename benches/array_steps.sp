@@ -19,19 +19,29 @@ ren  en_s en 1k
 xref en vpg vpc vdd 0 ptat_ref
 
 * -----------------------------------------------------------------------------
-* Trim bits, RANGE high
+* Trim bits and RANGE high through the pin resistance
 * -----------------------------------------------------------------------------
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0
-vt8 t8 0 {b8*vdd}
-vt7 t7 0 {b7*vdd}
-vt6 t6 0 {b6*vdd}
-vt5 t5 0 {b5*vdd}
-vt4 t4 0 {b4*vdd}
-vt3 t3 0 {b3*vdd}
-vt2 t2 0 {b2*vdd}
-vt1 t1 0 {b1*vdd}
-vt0 t0 0 {b0*vdd}
-vrng rng 0 {vdd}
+vt8  t8_s  0 {b8*vdd}
+vt7  t7_s  0 {b7*vdd}
+vt6  t6_s  0 {b6*vdd}
+vt5  t5_s  0 {b5*vdd}
+vt4  t4_s  0 {b4*vdd}
+vt3  t3_s  0 {b3*vdd}
+vt2  t2_s  0 {b2*vdd}
+vt1  t1_s  0 {b1*vdd}
+vt0  t0_s  0 {b0*vdd}
+vrng rng_s 0 {vdd}
+rt8  t8_s  t8  1k
+rt7  t7_s  t7  1k
+rt6  t6_s  t6  1k
+rt5  t5_s  t5  1k
+rt4  t4_s  t4  1k
+rt3  t3_s  t3  1k
+rt2  t2_s  t2  1k
+rt1  t1_s  t1  1k
+rt0  t0_s  t0  1k
+rrng rng_s rng 1k
 
 * -----------------------------------------------------------------------------
 * Block and its load
@@ -44,19 +54,17 @@ cclk clk 0 20f
 set num_threads=1
 save v(clk)
 
-* both sides of each carry into bits 4 to 8, bit 0 alone, and the two ends;
-* four periods after the third rising edge, 200 ns maximum step
+* both sides of each carry into bits 4 to 8, bit 0 alone, and the two ends
 foreach code 0 1 15 16 31 32 63 64 127 128 255 256 511
   foreach bit 0 1 2 3 4 5 6 7 8
     let level = floor($code / 2^$bit) % 2
     alterparam b$bit = $&level
   end
   reset
-  let t_stop = 20e-6 + 8 * (3e-6 + 13e-9 * $code)
-  tran 10n $&t_stop 0 200n
-  meas tran t_a when v(clk)=$&half_vdd rise=3
-  meas tran t_b when v(clk)=$&half_vdd rise=7
-  let period_ns = (t_b - t_a) / 4 * 1e9
+  let t_est = 3e-6 + 12.5e-9 * $code
+  set period_case = "code $code"
+  .include $ROOT/benches/measure_period.inc
+  let period_ns = period * 1e9
   echo "period_ns_$code = $&period_ns"
 end
 .endc

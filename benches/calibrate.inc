@@ -1,7 +1,8 @@
 * =============================================================================
 * calibrate.inc - whole-circuit calibration, shared by both ranges
 * =============================================================================
-* The including deck sets range_hi, target_hz, settle_periods and t_max.
+* The including deck sets range_hi, target_hz, settle_periods, t_max and
+* range_late (1 raises RANGE just before the request, 0 with EN).
 
 * -----------------------------------------------------------------------------
 * Cells above the leaves
@@ -24,6 +25,7 @@
 .param t_en      = 5u
 .param t_req     = 130u
 .param t_twin    = 17.3u
+.param t_rng     = {t_en + range_late * (t_req - 100n - t_en)}
 .csparam half_vdd     = {vdd/2}
 .csparam vdd_c        = {vdd}
 .csparam target_c     = {target_hz}
@@ -39,7 +41,7 @@
 vvdd  vdd   0 pwl(0 0 {t_ramp} {vdd})
 vload vddl  0 {vdd}
 ven   en_s  0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd})
-vrng  rng_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd*range_hi})
+vrng  rng_s 0 pwl(0 0 {t_rng} 0 {t_rng+edge} {vdd*range_hi})
 vreq  req_s 0 pulse(0 {vdd} {t_req} {edge} {edge} 100n 1)
 vtwin twin_s 0 pulse(0 {vdd} {t_twin} {edge} {edge} {t_int-edge} {2*t_int})
 ren   en_s   en      1k

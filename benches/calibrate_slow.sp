@@ -6,6 +6,7 @@ calibrate_slow - whole circuit, one calibration on the 32.768 kHz range
 .param target_hz      = 32768
 .param settle_periods = 2
 .param t_max          = 200n
+.param range_late     = 0
 .include $ROOT/benches/calibrate.inc
 .include $ROOT/benches/measure_calibration.inc
 .end

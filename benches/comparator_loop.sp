@@ -4,42 +4,101 @@ comparator_loop - comparator preamplifier in its auto-zero loop
 * =============================================================================
 
 * -----------------------------------------------------------------------------
-* Supply and bench bias
+* Bias start-up
 * -----------------------------------------------------------------------------
-vdd   vdd   0  {vdd}
+* The transient brings the bias up from EN as in use. The ac runs then take
+* settled = 1, which holds every control at its final level, and start the
+* operating point from the node voltages at the end of the transient.
+.param t_en    = 2u
+.param t_sen   = 72u
+.param t_start = 112u
+.param t_quiet = 10u
+.param edge    = 2n
+.param rng     = 1
+.param settled = 0
+.param v_start = {vdd * settled}
 
-* 20 nA into a cascoded unit, scaled as the PTAT reference it stands in for
-bref  vpg   0  i = 20n * (temper + 273.15) / 300.15
-xbm   bm    vpg  vdd  vdd  sg13_lv_pmos w=2u l=8u ng=1 m=1
-xbc   vpg   vpc  bm   vdd  sg13_lv_pmos w=2u l=2u ng=1 m=1
+.csparam t_sen   = {t_sen}
+.csparam t_start = {t_start}
+.csparam t_quiet = {t_quiet}
+.csparam t_stop  = {t_start + 1u}
 
-* cascode bias leg
-bcas  vpc   0  i = 20n * (temper + 273.15) / 300.15
-xbd   vpc   vpc  vdd  vdd  sg13_lv_pmos w=0.4u l=30u ng=1 m=1
-
-bvb1  vb1s  0  v = 0.5 * (temper + 273.15) / 300.15
-rvb1  vb1s  vb1  100k
-* the divider tap's own decoupling (design note 7) and its route
-cvb1  vb1   0  0.5p
-cw_vb1 vb1  0  15f
+* node voltages at the end of the transient
+.param ns_vpg   = 0
+.param ns_vpc   = 0
+.param ns_ngate = 0
+.param ns_vpgs  = 0
+.param ns_vpcs  = 0
+.param ns_vns   = 0
+.param ns_vncs  = 0
+.param ns_boost = 0
+.param ns_vb1   = 0
+.param ns_vb2   = 0
+.nodeset v(vpg)={ns_vpg} v(vpc)={ns_vpc} v(xref.ngate)={ns_ngate}
++ v(vpgs)={ns_vpgs} v(vpcs)={ns_vpcs} v(xsb.vns)={ns_vns} v(xsb.vncs)={ns_vncs}
++ v(xsb.boost)={ns_boost} v(vb1)={ns_vb1} v(vb2)={ns_vb2}
 
 * -----------------------------------------------------------------------------
-* Controls: sensing on, auto-zero asserted
+* Supply, enables and bias
 * -----------------------------------------------------------------------------
-vsen  sens  0  {vdd}
-vaz   azs   0  {vdd}
-vcmp  cmps  0  0
-vstb  stbs  0  0
-rsen  sens  sen  1k
-raz   azs   az   1k
-rcmp  cmps  cmp  1k
-rstb  stbs  stb  1k
+vdd    vdd   0  {vdd}
+ven    ens   0  pwl(0 {v_start} {t_en} {v_start} {t_en + edge} {vdd})
+vsen   sens  0  pwl(0 {v_start} {t_sen} {v_start} {t_sen + edge} {vdd})
+ren    ens   en   1k
+rsen   sens  sen  1k
+
+xref   en vpg vpc vdd 0  ptat_ref
+xsb    sen vpg vpc vpgs vpcs vdd 0  sense_bias
+xdiv   sen vpgs vpcs vb1 vb2 vdd 0  bias_divider
+
+* oscillator load on VPG and VPC, as in the divider bench
+.subckt unit_source vpg vpc out vdd
+XMM mid vpg vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1
+XMC out vpc mid vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+.ends
+
+.subckt consumer_bank vpg vpc out vdd
+Xunit1 vpg vpc out vdd unit_source
+Xunit2 vpg vpc out vdd unit_source
+Xunit3 vpg vpc out vdd unit_source
+Xunit4 vpg vpc out vdd unit_source
+Xunit5 vpg vpc out vdd unit_source
+Xunit6 vpg vpc out vdd unit_source
+Xunit7 vpg vpc out vdd unit_source
+Xunit8 vpg vpc out vdd unit_source
+.ends
+
+vload  load  0  0.5
+xbank1 vpg vpc load vdd  consumer_bank
+xbank2 vpg vpc load vdd  consumer_bank
+xbank3 vpg vpc load vdd  consumer_bank
 
 * -----------------------------------------------------------------------------
-* Comparator, INB parked on VB1 as in auto-zero
+* Controls: auto-zero asserted, converter parked
 * -----------------------------------------------------------------------------
-xcmp  sen az cmp stb vb1 vb1 dec vpg vpc vdd 0  comparator
-cdec  dec  0  5f
+vhigh  highs  0  {vdd}
+vrng   rngs   0  {vdd * rng}
+rrng   rngs   rng   1k
+raz    highs  az    1k
+rrst   highs  rst   1k
+rchg   0      chg   1k
+rflip  0      flip  1k
+rcmp   0      cmp   1k
+rstb   0      stb   1k
+
+* -----------------------------------------------------------------------------
+* Converter and comparator, connected as in the top level
+* -----------------------------------------------------------------------------
+xtdc   sen rng chg flip cmp rst vpgs vpcs vb1 vb2 plb vdd 0  tdc
+xcmp   sen az cmp stb vb1 plb dec vpgs vpcs vdd 0  comparator
+cdec   dec  0  5f
+
+* plate, tap and comparator input loads, as in tdc_null
+cwa    xtdc.plate_a  0  12f
+cwb    plb           0  15f
+cwi    xcmp.input    0  5f
+cwv1   vb1           0  15f
+cwv2   vb2           0  15f
 
 * wire-load estimates on the loop nodes inside the comparator: about 25 um of
 * Metal1/2 each at 0.08 fF/um, as a compact drawing would give
@@ -66,9 +125,57 @@ igate3  0  xcmp.ref2_gate  dc 0 ac 0
 
 .control
 set num_threads=1
-save xcmp.out1 xcmp.gate_n xcmp.sig2_out xcmp.sig2_gate
-+ xcmp.ref2_out xcmp.ref2_gate
+save vpg vpc xref.ngate vpgs vpcs xsb.vns xsb.vncs xsb.boost vb1 vb2
++ xcmp.out1 xcmp.gate_n xcmp.sig2_out xcmp.sig2_gate xcmp.ref2_out xcmp.ref2_gate
 
+* -----------------------------------------------------------------------------
+* Settled operating point (tran1, op2)
+* -----------------------------------------------------------------------------
+tran 200n $&t_stop
+.include $ROOT/benches/bias_settled.inc
+
+let last    = length(time) - 1
+let n_vpg   = v(vpg)[last]
+let n_vpc   = v(vpc)[last]
+let n_ngate = v(xref.ngate)[last]
+let n_vpgs  = v(vpgs)[last]
+let n_vpcs  = v(vpcs)[last]
+let n_vns   = v(xsb.vns)[last]
+let n_vncs  = v(xsb.vncs)[last]
+let n_boost = v(xsb.boost)[last]
+let n_vb1   = v(vb1)[last]
+let n_vb2   = v(vb2)[last]
+let n_out1  = v(xcmp.out1)[last]
+let n_out2  = v(xcmp.sig2_out)[last]
+let n_out3  = v(xcmp.ref2_out)[last]
+
+alterparam settled  = 1
+alterparam ns_vpg   = $&n_vpg
+alterparam ns_vpc   = $&n_vpc
+alterparam ns_ngate = $&n_ngate
+alterparam ns_vpgs  = $&n_vpgs
+alterparam ns_vpcs  = $&n_vpcs
+alterparam ns_vns   = $&n_vns
+alterparam ns_vncs  = $&n_vncs
+alterparam ns_boost = $&n_boost
+alterparam ns_vb1   = $&n_vb1
+alterparam ns_vb2   = $&n_vb2
+reset
+op
+
+* The operating point must be the state that the transient settled in. The
+* hold latch of DEC comes out at mid-supply here; it lies outside the loops.
+let gap_vpgs = abs(v(vpgs) - tran1.n_vpgs)
+let gap_vb1  = abs(v(vb1) - tran1.n_vb1)
+let gap_out  = max(abs(v(xcmp.out1) - tran1.n_out1), max(abs(v(xcmp.sig2_out) - tran1.n_out2), abs(v(xcmp.ref2_out) - tran1.n_out3)))
+if gap_vpgs gt 40e-6 | gap_vb1 gt 1e-3 * tran1.n_vb1 | gap_out gt 1e-3
+  echo "comparator_loop: the operating point is not the settled state"
+  quit 1
+end
+
+* -----------------------------------------------------------------------------
+* Loop gains (ac1 to ac6)
+* -----------------------------------------------------------------------------
 * The two runs give the impedances zxx, zgx (current into output x) and zxg,
 * zgg (current into gate g). The cut is placed between the amplifier output
 * and its switch, and Middlebrook's voltage and current injections at that cut

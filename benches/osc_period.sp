@@ -66,16 +66,16 @@ foreach range_hi 0 1
       alterparam b$bit = $&level
     end
     reset
+
+    * expected period, about that of the slowest locked corner
     if $range_hi = 0
-      let t_stop = 100e-6 + 9 * (19e-6 + 0.09e-6 * $code)
-      tran 10n $&t_stop 0 200n
+      let t_est = 20e-6 + 0.1e-6 * $code
     else
-      let t_stop = 100e-6 + 9 * (2.4e-6 + 0.011e-6 * $code)
-      tran 10n $&t_stop 0 200n
+      let t_est = 3e-6 + 12.5e-9 * $code
     end
-    meas tran t_a when v(clk)=$&half_vdd rise=2
-    meas tran t_b when v(clk)=$&half_vdd rise=5
-    let period_us = (t_b - t_a) / 3 * 1e6
+    set period_case = "$name range, code $code"
+    .include $ROOT/benches/measure_period.inc
+    let period_us = period * 1e6
     echo "period_us_{$name}_{$code} = $&period_us"
     set {$name}_{$code} = "$&period_us"
   end

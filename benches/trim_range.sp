@@ -65,25 +65,15 @@ foreach range_hi 0 1
     end
     reset
 
-    * Seven estimated periods after 100 us leave room for a sample 25% slower
-    * than the estimate before the fifth rising edge.
+    * expected period, about that of the slowest locked corner
     if $range_hi = 0
-      let t_stop = 100e-6 + 7 * (19e-6 + 0.09e-6 * $code)
+      let t_est = 20e-6 + 0.1e-6 * $code
     else
-      let t_stop = 100e-6 + 7 * (2.4e-6 + 0.011e-6 * $code)
+      let t_est = 3e-6 + 12.5e-9 * $code
     end
-    tran 10n $&t_stop 0 200n
-
-    * A failed measure keeps its old value, so -1 marks a missing edge.
-    let t_a = -1
-    let t_b = -1
-    meas tran t_a when v(clk)=$&half_vdd rise=2
-    meas tran t_b when v(clk)=$&half_vdd rise=5
-    if t_a lt 0 | t_b lt 0
-      echo "trim_range: fewer than five CLK edges on the $name range at code $code"
-      quit 1
-    end
-    let period_us = (t_b - t_a) / 3 * 1e6
+    set period_case = "$name range, code $code"
+    .include $ROOT/benches/measure_period.inc
+    let period_us = period * 1e6
     echo "period_us_{$name}_{$code} = $&period_us"
   end
 end

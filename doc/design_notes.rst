@@ -623,3 +623,150 @@ the 256-unit rows are joined to nothing. array_span then gave 2.35 at tt
 and 2.37 at slow_cold, and at fast_hot the oscillator gave no period at
 TRIM = 0; the fault is caught at every corner.
 
+
+22 A RANGE edge put the range units' gate charge on the bias lines
+=================================================================
+
+osc_core held the gates of its eight range units at VDD and VSS while RNG
+was low, and six switches joined them to VPG and VNG when it rose. The gate
+charge of sixteen long devices then landed on the two bias lines. On the
+extracted core at tt (ptat_ref with osc_trim, TRIM = 255, RNG raised at
+220 us with the bias settled) VPG rose by 182 mV and VNG fell by 162 mV, so
+every unit source and sink nearly stopped, and the first fast period after
+the edge was 3.4 times the settled one. No bench saw it, because the
+calibrate and startup benches raise RANGE together with EN.
+
+The range units now keep their gates on VPG and VNG at all times and are
+cut at their drains: the eight source cascodes join on PSRCR and the eight
+sink cascodes on NSNKR, and one switch each (Msrp, gate RNGB, and Msrn,
+gate RNG) joins those nodes to PSRC and NSNK. An idle unit then sits at
+zero drain-source voltage with its gate where it always is, so a RANGE edge
+moves only the channel charge of the units and the charge of PSRCR and
+NSNKR. The switches are drawn beside their columns, Msrp right of the PMOS
+columns and Msrn left of the NMOS columns, so that PSRC, PSRCR, NSNK and
+NSNKR stay short. A first drawing with both switches in the device lines at
+the left end gave PSRC and NSNK 26 and 35 fF of wiring, against 16 and
+24 fF beside the columns, and a 32.768 kHz period 0.8% longer.
+
+The figures below come from ``signoff sim signoff/willow_tick.toml
+range_step`` on the extracted osc_trim of this change, and the column "before"
+from the same bench at tt on the core of commit 3ca13ba. Steps are the largest
+excursion in the 30 us after the edge, periods are the first and second
+whole CLK periods after it against the settled period of the new range.
+
+================================  ========  ======  =========  ========
+Figure                            before    tt      slow_cold  fast_hot
+================================  ========  ======  =========  ========
+VPG step, RANGE rising (mV)       +181.7    -20.1   -13.5      -16.1
+VNG step, RANGE rising (mV)       -161.7    +24.5   +25.3      +19.3
+first fast period                 +240%     -3.5%   -2.3%      -2.2%
+second fast period                +5.5%     -0.9%   -0.7%      -0.4%
+VPG step, RANGE falling (mV)      -13.4     +9.8    +8.7       +10.3
+VNG step, RANGE falling (mV)      -52.9     -10.9   -35.9      -12.2
+first slow period                 +0.15%    0.00%   +2.5%      0.00%
+second slow period                -0.01%    0.00%   0.00%      0.00%
+settled period, slow range (us)   43.63     44.24   46.22      41.39
+settled period, fast range (us)   5.937     5.920   5.884      5.820
+================================  ========  ======  =========  ========
+
+The 32.768 kHz period at TRIM = 255 is 1.4% longer than before, with the
+discharge half 2.2% longer and the charge half 0.6% longer. On the
+schematics without wire loads the whole period moved by -0.1% and only its
+split between the halves changed (discharge +1.6%, charge -1.7%), so the
+rest comes from the new routes of PSRC and NSNK. The trim absorbs it, and
+the trim range is judged again with the new core.
+
+A whole calibration was also requested with the oscillator already running on
+the slow range, with RANGE rising 100 ns before CAL_REQ so that the logic sees
+both on the same CLK edge (``make range-edge``, benches/calibrate_range_edge.sp,
+on the extracted osc_trim of this change at slow_cold, 508 s of CPU). It ended
+after 59 CLK periods at TRIM = 101 with a calibrated error of -0.35% on
+262.144 kHz, against the 3% of the specification, and 0.42 uW after DONE.
+
+23 The converter's benches on the IP's own bias
+===============================================
+
+tdc_null and comparator_loop took VPG and VPC from behavioural current
+sources, and VB1 and VB2 from behavioural sources behind resistors (1 Mohm and
+300 kohm with 10 pF in tdc_null, 100 kohm in comparator_loop). The divider of
+the IP has 1.57 Mohm and 0.5 pF taps, so the flip charge of the fast range
+lifts VB1 further and recovers faster than the stand-ins showed, and the
+model takes its null error from this bench.
+
+Both benches now run ptat_ref, sense_bias and bias_divider as transistors,
+wired as in the top level, with the three mirror banks of the oscillator as
+the load on VPG and VPC. EN rises at 2 us and SEN at 72 us, after the
+reference has settled, and the first sequence starts at 112 us.
+``benches/bias_settled.inc`` stops a run unless VPGS has stayed within 40 uV
+and VB1 within 0.1% for the 10 us before the sequence. tdc_null runs the two
+decisions of one range in one transient and finds the comparator offset by a
+bisection inside one transient paused before each strobe, so the bias starts
+once a range. comparator_loop takes its operating point for the loop gains
+from the end of such a transient.
+
+The table below compares the bench with the stand-ins (commit 3ca13ba) and
+with the IP's bias (this change, before the latch fix of note 25), each from
+``signoff sim signoff/willow_tick.toml tdc_null`` on the schematics.
+
+================================  ========  ======  =========  ========
+Figure                            bias      tt      slow_cold  fast_hot
+================================  ========  ======  =========  ========
+null error, slow range            stand-in  0.138%
+null error, slow range            IP        0.139%  0.234%     -0.103%
+null error, fast range            stand-in  0.207%
+null error, fast range            IP        0.319%  0.239%     0.007%
+VB1 lift in the flip, fast range  IP        118 mV  104 mV     146 mV
+================================  ========  ======  =========  ========
+
+The fast range's null error at tt grows by 0.11 points, as the design review
+of the drawn core predicted. The error budget gives the converter's own terms
+(charge sharing, source output resistance and charge injection) 0.5% together,
+and every corner stays inside it, so the converter is unchanged. The crossings
+are given in the README.
+
+24 Periods after the bias has settled
+=====================================
+
+osc_period, array_span, trim_range and array_steps read CLK edges 2 to 5 from
+the start of the run, with EN at 1 us, while the reference was still
+settling, and then simulated up to 100 us more that no measure read. The
+design review of the drawn core gives a run at tt on the extracted core of
+commit 3ca13ba at TRIM = 0, where the fast range read 2.8498 us from edges 2 to
+5 against 2.6635 us over the last three periods, 7.0% long, while the slow
+range agreed to 0.01%. osc_period had no mark for a failed measure, so a
+missing edge printed the period of the code before.
+
+Every period bench now includes ``benches/measure_period.inc``. It simulates
+to 80 us plus five expected periods, and takes the mean of the whole periods
+between the first and the last CLK rising edge after 80 us. The reference
+settles to 5% within 61 us of EN at every corner (ref_startup). The run stops
+with a message if fewer than two edges or three whole periods follow 80 us, or
+if the first period differs from the mean by more than 0.1%, which catches a
+bias still moving and a missed or doubled edge. The scripts that read the
+trim range and the carry steps refuse a log that holds such a message or a
+failed measure.
+
+The runs are shorter than before: osc_period at tt took 281 s of CPU against
+306 s. The figures of osc_period, array_span, the crossings and the trim
+range with mismatch measured this way are given in the README. At tt the
+fast range's untrimmed frequency reads 381.3 kHz and its period ratio to one
+eighth of the slow range's +15.3% at TRIM = 0, where the early edges gave
+350.9 kHz and +27.0% on the core of commit eed56bc.
+
+25 The comparator's latch on the input stage's tail
+===================================================
+
+Drawing the comparator with wires showed that the strobe switch MLT and the
+sources of the latch pair MLR and MLS sat on ``tail``, the same net as the
+sources of the input pair and the drains of its tail sinks. The label-only
+drawing had given both nodes one name. Each strobe pulled the input stage's
+tail to VDD and cut off the input pair while the latch decided, so out1 rose
+and kicked the second stage through CCS during the decision. The calibrations
+still worked, because the latch decides within a few nanoseconds, but the
+residual offset read 0.34 mV at fast_hot.
+
+The latch now has its own tail, ``latch_tail``. In tdc_null the residual offset
+is -0.008, -0.008 and +0.008 mV at tt, slow_cold and fast_hot, one step of the
+bisection, against -0.008, -0.008 and +0.336 mV before. The null errors
+moved by less than 0.01 points, except the fast range at fast_hot, which went
+from 0.007% to 0.067%.

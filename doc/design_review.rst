@@ -219,3 +219,71 @@ The table below lists every finding with its present state.
      - function_mismatch_fast and function_mismatch_slow (five samples each
        at tt on the extracted core); ``make array-steps``, outside CI, for
        the carry steps.
+   * - R21
+     - osc_core held the gates of its range units at VDD and VSS while RNG
+       was low and joined them to VPG and VNG when it rose. With the
+       oscillator running at tt on the extracted core, a rising RANGE edge
+       lifted VPG by 182 mV and pulled VNG from 183 to 21 mV, so every unit
+       source and sink nearly stopped and the first fast period was 3.4
+       times the settled one.
+     - medium
+     - The range units keep their gates on VPG and VNG and are cut at
+       their drains by one switch a polarity, drawn beside the columns
+       (design note 22). The steps are now 20 mV or less on VPG and 36 mV
+       or less on VNG, and the first period after an edge is within 3.5%
+       of the settled one.
+     - range_step at every corner (CI prints it); ``make range-edge``,
+       outside CI, for a whole calibration requested on a rising RANGE
+       edge with the oscillator running, at slow_cold.
+   * - R22
+     - tdc_null and comparator_loop took VPG and VPC from behavioural
+       current sources and VB1 and VB2 from behavioural sources behind
+       resistors with 10 pF of decoupling, where the IP's divider has
+       1.57 Mohm and 0.5 pF taps. The fast range's null error at tt read
+       0.21% against 0.33% on the IP's own bias.
+     - low
+     - Both benches run ptat_ref, sense_bias and bias_divider as
+       transistors, wired as in the top level, and start their sequences
+       only after VPGS and VB1 have held still for 10 us (design note 23).
+       The null error stays within the 0.5% that the error budget gives
+       the converter's own terms at every corner, so the converter is
+       unchanged.
+     - tdc_null and comparator_loop at every corner (CI prints them);
+       ``make crossings`` outside CI.
+   * - R23
+     - osc_period, array_span, trim_range and array_steps read CLK edges 2
+       to 5 from t = 0 with EN at 1 us, while the reference still settled.
+       The fast range's untrimmed period at tt read 7.0% long and its
+       ratio to the slow range +27% where it is +15%, and osc_period had
+       no mark for a failed measure.
+     - medium
+     - One include, benches/measure_period.inc, measures whole periods
+       from 80 us to the end of the run, checks that the first of them
+       agrees with their mean to 0.1%, and stops the run on any missing
+       edge (design note 24). The scripts that read the trim range and
+       the carry steps refuse a log with a failed measure.
+     - osc_period and tdc_null at every corner, array_span on the
+       extracted osc_trim; ``make trim-range`` and ``make crossings``
+       outside CI; test_period, test_trim_range and test_array_steps
+       (``make test``).
+   * - R24
+     - osc_core, comparator and tdc joined every pin by label, so no
+       signal path could be followed on screen.
+     - low
+     - Their signal paths are drawn with wires; labels remain for the
+       supplies, the bias lines and the control lines that cross the sheet.
+       The netlists of osc_core and tdc are unchanged line for line.
+     - LVS of osc_trim against the schematic (``signoff run
+       signoff/osc_trim.toml``).
+   * - R25
+     - Drawing the comparator's wires showed that the latch's strobe switch
+       MLT and the latch pair MLR and MLS sat on the net of the first
+       stage's tail. Each strobe pulled that tail to VDD and cut off the
+       input pair while the latch decided, so the first stage's output
+       kicked the second stage during the decision. The residual offset at
+       fast_hot read 0.34 mV.
+     - medium
+     - The latch has its own tail node, latch_tail (design note 25). The
+       residual offset at fast_hot is now 0.008 mV, one step of the
+       bench's bisection.
+     - tdc_null at every corner (offset_mv).

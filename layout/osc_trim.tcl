@@ -227,11 +227,12 @@ proc core::columns {side x0 pitch w columns rail gatebars cascodebar farbar lane
     set yjoint   [expr {$ymirror + $dir * 4.19}]
     set half     [expr {($w - 0.14) / 2.0}]
 
-    set bary [dict create \
-        [lindex $gatebars 0] [expr {$ymirror - $dir * 1.5}] \
-        [lindex $gatebars 1] [expr {$ymirror + $dir * 1.5}] \
-        $cascodebar          $ycascode \
-        $farbar              [expr {$yfar + $dir * 0.7}]]
+    set bary [dict create]
+    foreach net $gatebars offset {-1.5 1.5} {
+        if {$net ne ""} {dict set bary $net [expr {$ymirror + $dir * $offset}]}
+    }
+    dict set bary $cascodebar $ycascode
+    dict set bary $farbar     [expr {$yfar + $dir * 0.7}]
 
     set i 0
     set dummies 0
@@ -422,9 +423,6 @@ proc draw_core {} {
     # ---------------------------------------------------------------------
     set pdevices {
         Mrp   0.3  0.13 {RNGB  RNG   VDD}
-        Mgp3  0.3  0.13 {VPGR  RNG   VDD}
-        Mgp1  0.3  0.13 {VPGR  RNGB  VPG}
-        Mgn2  0.3  0.13 {VNGR  RNGB  VNG}
         Mdn   0.15 10   {NPARK NPARK VDD}
     }
     set x 1.6
@@ -435,33 +433,35 @@ proc draw_core {} {
     # ---------------------------------------------------------------------
     # PMOS mirrors and cascodes
     # ---------------------------------------------------------------------
-    # VPG units sit at the centre among the VPGR units, a dummy at each end.
+    # Unit 0 and the bias legs sit at the centre among the range units, a
+    # dummy at each end.
     set pcolumns {
         {}
-        {Mpm1 Mpc1 VPGR PSRC}
-        {Mpm2 Mpc2 VPGR PSRC}
-        {Mpm3 Mpc3 VPGR PSRC}
-        {Mpm4 Mpc4 VPGR PSRC}
+        {Mpm1 Mpc1 VPG  PSRCR}
+        {Mpm2 Mpc2 VPG  PSRCR}
+        {Mpm3 Mpc3 VPG  PSRCR}
+        {Mpm4 Mpc4 VPG  PSRCR}
         {Mb1m Mb1c VPG  VNG}
         {Mpm0 Mpc0 VPG  PSRC}
         {Mb2m Mb2c VPG  VNC}
-        {Mpm5 Mpc5 VPGR PSRC}
-        {Mpm6 Mpc6 VPGR PSRC}
-        {Mpm7 Mpc7 VPGR PSRC}
-        {Mpm8 Mpc8 VPGR PSRC}
+        {Mpm5 Mpc5 VPG  PSRCR}
+        {Mpm6 Mpc6 VPG  PSRCR}
+        {Mpm7 Mpc7 VPG  PSRCR}
+        {Mpm8 Mpc8 VPG  PSRCR}
         {}
     }
-    core::columns p [expr {$x + 0.6}] 2.8 2 $pcolumns $vddedge {VPG VPGR} VPC PSRC \
-        {VPG 6 VPGR 3 VPC 9 PSRC 10}
+    set x0 [expr {$x + 0.6}]
+    core::columns p $x0 2.8 2 $pcolumns $vddedge {VPG} VPC PSRCR \
+        {VPG 6 VPC 9 PSRCR 10}
+
+    # range switch right of the columns, to keep PSRC and PSRCR short
+    core::line Msrp 0.3 0.13 [expr {$x0 + 12 * 2.8 + 2.6}] $pline p {PSRC RNGB PSRCR} $vddedge
 
     # ---------------------------------------------------------------------
     # NMOS line on the lower VSS rail
     # ---------------------------------------------------------------------
     set ndevices {
         Mri   0.3  0.13 {RNGB  RNG   VSS}
-        Mgp2  0.3  0.13 {VPG   RNG   VPGR}
-        Mgn1  0.3  0.13 {VNG   RNG   VNGR}
-        Mgn3  0.3  0.13 {VNGR  RNGB  VSS}
     }
     # The first via clears the stubs that come down from the top edge.
     set x 11.5
@@ -475,20 +475,23 @@ proc draw_core {} {
     # ---------------------------------------------------------------------
     set ncolumns {
         {}
-        {Mnm1 Mnc1 VNGR NSNK}
-        {Mnm2 Mnc2 VNGR NSNK}
-        {Mnm3 Mnc3 VNGR NSNK}
-        {Mnm4 Mnc4 VNGR NSNK}
+        {Mnm1 Mnc1 VNG  NSNKR}
+        {Mnm2 Mnc2 VNG  NSNKR}
+        {Mnm3 Mnc3 VNG  NSNKR}
+        {Mnm4 Mnc4 VNG  NSNKR}
         {Mb1g Mb1n VNG  VNG}
         {Mnm0 Mnc0 VNG  NSNK}
-        {Mnm5 Mnc5 VNGR NSNK}
-        {Mnm6 Mnc6 VNGR NSNK}
-        {Mnm7 Mnc7 VNGR NSNK}
-        {Mnm8 Mnc8 VNGR NSNK}
+        {Mnm5 Mnc5 VNG  NSNKR}
+        {Mnm6 Mnc6 VNG  NSNKR}
+        {Mnm7 Mnc7 VNG  NSNKR}
+        {Mnm8 Mnc8 VNG  NSNKR}
         {}
     }
-    core::columns n 80.0 2.0 1 $ncolumns $rail2 {VNG VNGR} VNC NSNK \
-        {VNG 6 VNGR 3 VNC 8 NSNK 9}
+    core::columns n 80.0 2.0 1 $ncolumns $rail2 {VNG} VNC NSNKR \
+        {VNG 6 VNC 8 NSNKR 9}
+
+    # range switch left of the columns, to keep NSNK and NSNKR short
+    core::line Msrn 0.3 0.13 76.0 $nline n {NSNKR RNG NSNK} $rail2
 
     # ---------------------------------------------------------------------
     # Comparator, latch, drivers and switches
@@ -585,7 +588,7 @@ proc draw_core {} {
     set ports {RNG TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
                CLKI VPG VPC VDD VSS}
     set tracks {TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TNODE VSS
-                VPG VPGR VPC VNG VNGR VNC VDD PSRC PPARK NPARK NSNK
+                VPG VPC VNG VNC VDD PSRC PSRCR PPARK NPARK NSNK NSNKR
                 RNG RNGB CLKI}
     set ytrack [core::channel $tracks $channel $pitch $ports]
     core::clash $ytrack $yinner

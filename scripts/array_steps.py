@@ -18,6 +18,7 @@ import sys
 CODES   = (0, 1, 15, 16, 31, 32, 63, 64, 127, 128, 255, 256, 511)
 CARRIES = (0, 15, 31, 63, 127, 255)         # step from c to c + 1
 FIGURE  = re.compile(r"^period_ns_(?P<code>\d+)\s*=\s*(?P<value>\S*)\s*$")
+FAILURE = re.compile(r"^(measure_period: .*|.*\bmeas\b.*\bfailed!)$")
 
 
 class InputError(Exception):
@@ -30,6 +31,8 @@ def read_log(path):
         raise InputError(f"{path} does not exist")
     periods = {}
     for line in path.read_text(errors="replace").splitlines():
+        if FAILURE.match(line.strip()):
+            raise InputError(f"{path}: {line.strip()}")
         match = FIGURE.match(line.strip())
         if not match:
             continue

@@ -18,6 +18,7 @@ SIGMAS       = 3
 
 SAMPLE_DIR  = re.compile(r"^(?P<corner>\w+)_sample_(?P<sample>\d+)$")
 FIGURE_LINE = re.compile(r"^period_us_(?P<range>slow|fast)_(?P<code>\d+)\s*=\s*(?P<value>\S+)\s*$")
+FAILURE     = re.compile(r"^(measure_period: .*|.*\bmeas\b.*\bfailed!)$")
 
 
 class InputError(Exception):
@@ -30,6 +31,8 @@ class InputError(Exception):
 def read_log(path):
     periods = {}
     for line in path.read_text(errors="replace").splitlines():
+        if FAILURE.match(line.strip()):
+            raise InputError(f"{path}: {line.strip()}")
         match = FIGURE_LINE.match(line.strip())
         if not match:
             continue

@@ -98,6 +98,24 @@ def test_repeated_code_fails(tmp_path):
     assert array_steps.main([str(write(tmp_path, table, text))]) == 1
 
 
+def test_failed_period_fails(tmp_path, capsys):
+    table = periods()
+    del table[128]
+    text = "\n".join(f"period_ns_{c} = {v}" for c, v in table.items()) + (
+        "\nmeasure_period: CLK period not steady after the settling time, code 128")
+    assert array_steps.main([str(write(tmp_path, table, text))]) == 1
+    assert "code 128" in capsys.readouterr().err
+
+
+def test_failed_measure_with_a_period_fails(tmp_path, capsys):
+    # a failed meas keeps its old value, so the period line alone proves nothing
+    table = periods()
+    text = "\n".join(f"period_ns_{c} = {v}" for c, v in table.items()).replace(
+        "period_ns_64 =", " meas tran t_first when v(clk)=0.6 rise=1 td=5e-05 failed!\nperiod_ns_64 =")
+    assert array_steps.main([str(write(tmp_path, table, text))]) == 1
+    assert "failed!" in capsys.readouterr().err
+
+
 def test_missing_file_fails(tmp_path):
     assert array_steps.main([str(tmp_path / "absent.log")]) == 1
 

@@ -131,11 +131,24 @@ def test_failed_rule_exits_one(tmp_path, capsys):
 @pytest.mark.parametrize("case, message", [
     ("trim_range_missing", "missing period_us_fast_511"),
     ("trim_range_garbled", "unreadable value"),
+    ("trim_range_failed", "measure_period: fewer than three whole CLK periods"),
     ("no_such_run", "does not exist"),
 ])
 def test_broken_input_fails(case, message, capsys):
     assert trim_range.main([str(CASES / case)]) == 2
     assert message in capsys.readouterr().out
+
+
+def test_failed_measure_with_a_period_fails(tmp_path, capsys):
+    # a failed meas keeps its old value, so the period line alone proves nothing
+    shutil.copytree(CASES / "trim_range_known", tmp_path, dirs_exist_ok=True)
+    log = tmp_path / "spec" / "trim_range" / "slow_cold_sample_3" / "run.log"
+    log.write_text(" meas tran t_last when v(clk)=0.54 rise=last td=5e-05 failed!\n"
+                   + log.read_text())
+    assert trim_range.main([str(tmp_path), "--samples", "3"]) == 2
+    text = capsys.readouterr().out
+    assert "slow_cold_sample_3/run.log: meas tran t_last" in text
+    assert "slow_cold: 2 samples, 3 expected" in text
 
 
 def test_sample_count_checked(capsys):

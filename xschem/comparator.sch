@@ -289,7 +289,8 @@ C {lab_wire.sym} 880 1680 0 0 {name=l142 lab=sen_b}
 C {lab_wire.sym} 2070 970 0 0 {name=l143 lab=sig2_gate}
 C {lab_wire.sym} 2680 340 0 0 {name=l144 lab=sig2_out}
 C {lab_wire.sym} 500 1550 0 0 {name=l145 lab=stb_b}
-C {lab_wire.sym} 2180 320 0 0 {name=l146 lab=tail}
+C {lab_wire.sym} 3240 320 0 0 {name=l146 lab=latch_tail}
+C {lab_wire.sym} 1020 880 0 0 {name=l154 lab=tail}
 C {lab_wire.sym} 1300 970 0 0 {name=l147 lab=tail_bias}
 C {lab_wire.sym} 1560 460 0 0 {name=l148 lab=unit_b}
 C {lab_wire.sym} 2560 460 0 0 {name=l149 lab=unit_r}
@@ -504,16 +505,12 @@ N 880 880 880 890 {lab=tail}
 N 880 880 1160 880 {lab=tail}
 N 1160 730 1160 760 {lab=tail}
 N 1160 760 1160 880 {lab=tail}
-N 1160 760 1270 760 {lab=tail}
 N 1160 880 1160 890 {lab=tail}
-N 1270 320 1270 760 {lab=tail}
-N 1270 320 2180 320 {lab=tail}
-N 2180 320 3100 320 {lab=tail}
-N 3100 320 3100 410 {lab=tail}
-N 3100 320 3240 320 {lab=tail}
-N 3240 290 3240 320 {lab=tail}
-N 3240 320 3400 320 {lab=tail}
-N 3400 320 3400 410 {lab=tail}
+N 3100 320 3100 410 {lab=latch_tail}
+N 3100 320 3240 320 {lab=latch_tail}
+N 3240 290 3240 320 {lab=latch_tail}
+N 3240 320 3400 320 {lab=latch_tail}
+N 3400 320 3400 410 {lab=latch_tail}
 N 820 920 820 980 {lab=tail_bias}
 N 820 920 840 920 {lab=tail_bias}
 N 820 980 1100 980 {lab=tail_bias}
