@@ -43,6 +43,7 @@ set num_threads=1
 save v(clk)
 
 * code 0 drives every TRIM pin low, code 1 drives all nine high (511)
+set period_mark
 foreach code 0 1
   alterparam code = $code
   reset
@@ -58,7 +59,13 @@ foreach code 0 1
     set p511 = "$&period_us"
   end
 end
-let period_ratio = $p511 / $p0
+
+* a stopped or unsteady clock at either end fails the row with a ratio of 0
+if $p0 gt 0 & $p511 gt 0
+  let period_ratio = $p511 / $p0
+else
+  let period_ratio = 0
+end
 echo "period_ratio = $&period_ratio"
 .endc
 .end

@@ -770,3 +770,25 @@ is -0.008, -0.008 and +0.008 mV at tt, slow_cold and fast_hot, one step of the
 bisection, against -0.008, -0.008 and +0.336 mV before. The null errors
 moved by less than 0.01 points, except the fast range at fast_hot, which went
 from 0.007% to 0.067%.
+
+26 A stopped clock in the array_span row
+========================================
+
+The CI run on a clean clone of commit f2df640 failed in the sign-off of
+osc_trim, because the planted fault array_open_via was no longer caught.
+With TRIM8 left floating, the oscillator at fast_hot gave no CLK edge after
+80 us, and ``benches/measure_period.inc`` stopped the run with status 1. The
+sign-off counts such a run as voided, not as a failed row, so
+spec:array_span did not go from pass to fail. Before note 24 the bench read
+edges from t = 0 and printed a short ratio instead.
+
+A bench that judges a row now sets the variable ``period_mark``, and the
+include then leaves the period at 0 and prints its message rather than
+stopping. array_span prints period_ratio = 0 when either end has no steady
+clock, so a stopped oscillator fails the row, and the bench lists the three
+edge measures as ones that may fail. osc_period, trim_range, array_steps and
+the other period benches still stop on a failed measure, since no row
+judges them. ``signoff run signoff/osc_trim.toml --only spec,faults`` on the
+fixed tree caught the fault: the patched core had no clock at fast_hot and printed
+period_ratio = 0 there, 2.44 at tt and 2.47 at slow_cold, all below the
+specification's 2.5, while the unpatched core met the row at every corner.

@@ -261,7 +261,9 @@ The table below lists every finding with its present state.
        from 80 us to the end of the run, checks that the first of them
        agrees with their mean to 0.1%, and stops the run on any missing
        edge (design note 24). The scripts that read the trim range and
-       the carry steps refuse a log with a failed measure.
+       the carry steps refuse a log with a failed measure, and array_span
+       prints a ratio of 0 for a stopped clock, which fails its row
+       (design note 26).
      - osc_period and tdc_null at every corner, array_span on the
        extracted osc_trim; ``make trim-range`` and ``make crossings``
        outside CI; test_period, test_trim_range and test_array_steps

@@ -20,7 +20,7 @@ set num_threads=1
 save v({node})
 let t_est = {t_est}
 set period_case = "known clock"
-.include {include}
+{mark}.include {include}
 let period_us = period * 1e6
 echo "period_us = $&period_us"
 .endc
@@ -35,11 +35,11 @@ def clock(rises, widths):
     return "\n".join(f"+ {time:.6e} {level}" for time, level in points)
 
 
-def run(tmp_path, rises, widths=None, t_est=2.5e-6, node="clk"):
+def run(tmp_path, rises, widths=None, t_est=2.5e-6, node="clk", mark=False):
     widths = widths or [0.5e-6] * len(rises)
     deck = tmp_path / "period_case.sp"
-    deck.write_text(DECK.format(points=clock(rises, widths), node=node,
-                                t_est=t_est, include=INCLUDE))
+    deck.write_text(DECK.format(points=clock(rises, widths), node=node, t_est=t_est,
+                                mark="set period_mark\n" if mark else "", include=INCLUDE))
     return run_deck(deck)
 
 
@@ -85,3 +85,19 @@ def test_broken_clock_fails(tmp_path, rises, node, message):
     assert f"measure_period: {message}" in result.stdout
     assert "known clock" in result.stdout
     assert "period_us" not in read_figures(result.stdout)
+
+
+# -----------------------------------------------------------------------------
+# Marked failures for benches that judge a row
+# -----------------------------------------------------------------------------
+def test_marked_failure_leaves_a_zero_period(tmp_path):
+    result = run(tmp_path, grid(1.3e-6, 2.5e-6, 33), mark=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert "measure_period: fewer than two CLK edges" in result.stdout
+    assert read_figures(result.stdout)["period_us"] == 0
+
+
+def test_mark_keeps_a_good_clock(tmp_path):
+    result = run(tmp_path, grid(1.3e-6, 2.5e-6, 40), mark=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert read_figures(result.stdout)["period_us"] == pytest.approx(2.5, rel=1e-4)

@@ -41,9 +41,9 @@ SIGNOFF OPEN for willow_tick): `signoff run` whole for the rows, and
 `signoff sim` for the block benches. The column "Run" names the bench of
 `signoff/willow_tick.toml` inside that run. The benches run at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with the
-simulator set-up of design notes 14 and 19. Every row that this issue of the
-circuit carries is met at every corner; the rows of the error model and the
-logic flow are not built yet (signoff/pending).
+simulator set-up of design notes 14 and 19. Every row of the circuit is met
+at every corner; the rows of the error model and the logic flow are not
+built yet (signoff/pending).
 
 The table below gives the rows of the specification.
 
@@ -100,45 +100,52 @@ HBTs that a corner does not name take the kit's typical models.
 | cross_ss_fast_rc | ss | 1.2 V | 27 C | bcs | typical |
 | cross_ff_slow_rc | ff | 1.2 V | 27 C | wcs | typical |
 
-The osc_period figures come from `signoff sim benches/crossings.toml
-osc_period` on the extracted osc_trim of commit eed56bc, with the 200 ns
-maximum step of design note 19. The other figures come from one
-run of `make crossings` on the schematics of commit 6d8d30f, whose blocks
-other than osc_core are unchanged since. No block stopped working, and both
-rows of the specification that these benches carry are met at every
-crossing.
+Every figure below comes from one run of `make crossings SIM_CORES=3` on
+commit f2df640 (1163 s of CPU, 7.3 minutes), with the extracted osc_trim,
+the schematics of the other blocks and the 200 ns maximum step of design
+note 19. tdc_null and comparator_loop run the IP's own reference, sensing
+bias and divider, and every period is measured after the bias has settled
+(design notes 23 and 24). No block stopped working, and both rows of the
+specification that these benches carry are met at every crossing. The
+fast range's null error at cross_ff_slow_rc, 0.63%, is above the 0.5% that
+the error budget gives the converter's own terms; it is listed in
+signoff/pending (tdc_null_crossing).
 
 | Figure | Limit | cross_slow_cold | cross_fast_low | cross_ss_fast_rc | cross_ff_slow_rc | Run |
 |---|---|---|---|---|---|---|
 | Reference settling | at most 300 us | 58.2 us | 54.8 us | 52.6 us | 56.8 us | ref_startup |
-| Comparator phase margin | at least 60 deg | 91.0 deg | 93.1 deg | 91.0 deg | 91.1 deg | comparator_loop |
-| Untrimmed frequency, slow range | | 58.5 kHz | 60.8 kHz | 62.5 kHz | 51.1 kHz | osc_period |
-| Untrimmed frequency, fast range | | 402.6 kHz | 355.0 kHz | 406.7 kHz | 302.8 kHz | osc_period |
-| Period ratio T(511)/T(0), slow range | | 3.86 | 3.57 | 3.81 | 3.84 | osc_period |
-| Fast/slow period ratio against 1/8, code 0 and 511 | | +16.3%, +1.0% | +37.0%, +19.2% | +22.8%, +3.4% | +34.9%, +10.4% | osc_period |
-| TDC null error, slow and fast range | | 0.12%, 0.16% | 0.04%, 0.13% | 0.04%, 0.09% | 0.24%, 0.34% | tdc_null |
+| Comparator phase margin | at least 60 deg | 91.0 deg | 92.5 deg | 91.0 deg | 91.1 deg | comparator_loop |
+| Untrimmed frequency, slow range | | 58.9 kHz | 56.6 kHz | 62.5 kHz | 48.8 kHz | osc_period |
+| Untrimmed frequency, fast range | | 453.3 kHz | 384.4 kHz | 448.6 kHz | 311.1 kHz | osc_period |
+| Period ratio T(511)/T(0), slow range | | 3.87 | 3.76 | 3.82 | 3.84 | osc_period |
+| Fast/slow period ratio against 1/8, code 0 and 511 | | +3.9%, +0.4% | +17.7%, +4.3% | +11.4%, +2.5% | +25.6%, +7.2% | osc_period |
+| TDC null error, slow and fast range | | 0.11%, 0.12% | -0.10%, 0.12% | -0.04%, 0.01% | 0.33%, 0.63% | tdc_null |
+| VB1 lift during the flip, slow and fast range | | 13, 104 mV | 18, 141 mV | 15, 118 mV | 15, 120 mV | tdc_null |
+| Comparator residual offset | | -0.008 mV | 0.008 mV | -0.008 mV | 0.008 mV | tdc_null |
 | VB1, VB2/VB1 | | 449 mV, 0.30 | 611 mV, 0.30 | 509 mV, 0.30 | 521 mV, 0.30 | divider |
 | VB1 settling after SEN rises | | 13.5 us | 8.6 us | 10.8 us | 13.5 us | divider |
 | sense_bias current, SEN high and low | | 152, 0.05 nA | 253, 1.38 nA | 209, 0.23 nA | 178, 0.44 nA | divider |
 
 The slowest untrimmed point of both ranges is cross_ff_slow_rc, not a
-locked corner. Its fast range sits 15.5% above the target before mismatch,
+locked corner. Its fast range sits 18.7% above the target before mismatch,
 and the trim range with mismatch is judged there too (design note 20).
 
 The trim range with mismatch comes from one run of `make trim-range
-SIM_CORES=6` on the extracted osc_trim of commit eed56bc, with the 200 ns
-maximum step: the ends of the trim range on both ranges with 30 fixed-seed
-mismatch samples at slow_cold, fast_hot and the four crossings (20,357 s of
-CPU, 57 minutes). The table below gives, for each end of each range, the
-corner whose 3-sigma edge lies closest to the target. Every end meets the
-rule; the fast range at TRIM = 0 does so by 0.6% (design note 20).
+SIM_CORES=3` on the extracted osc_trim of commit f2df640, with the 200 ns
+maximum step and the periods measured after the bias has settled: the ends
+of the trim range on both ranges with 30 fixed-seed mismatch samples at
+slow_cold, fast_hot and the four crossings (14,511 s of CPU, 95 minutes with
+other runs sharing the machine). The table below gives, for each end of each
+range, the corner whose 3-sigma edge lies closest to the target. Every end
+meets the rule. The fast range at TRIM = 0 now keeps 10.3% above the target,
+where the edges counted from t = 0 had read 5.6% (design note 24).
 
 | Range, code | Rule | Worst corner | Mean | 3 sigma | Edge | Against target | Result |
 |---|---|---|---|---|---|---|---|
-| 32.768 kHz, TRIM = 0 | at least 5% above target | cross_ff_slow_rc | 50.65 kHz | 4.88 kHz | 45.78 kHz | +39.7% | met |
-| 32.768 kHz, TRIM = 511 | below target | fast_hot | 17.22 kHz | 1.48 kHz | 18.70 kHz | -42.9% | met |
-| 262.144 kHz, TRIM = 0 | at least 5% above target | cross_ff_slow_rc | 301.56 kHz | 24.69 kHz | 276.87 kHz | +5.6% | met |
-| 262.144 kHz, TRIM = 511 | below target | cross_ss_fast_rc | 126.63 kHz | 15.26 kHz | 141.88 kHz | -45.9% | met |
+| 32.768 kHz, TRIM = 0 | at least 5% above target | cross_ff_slow_rc | 48.92 kHz | 4.24 kHz | 44.67 kHz | +36.3% | met |
+| 32.768 kHz, TRIM = 511 | below target | cross_ss_fast_rc | 16.45 kHz | 1.86 kHz | 18.31 kHz | -44.1% | met |
+| 262.144 kHz, TRIM = 0 | at least 5% above target | cross_ff_slow_rc | 310.63 kHz | 21.45 kHz | 289.18 kHz | +10.3% | met |
+| 262.144 kHz, TRIM = 511 | below target | cross_ss_fast_rc | 128.06 kHz | 12.68 kHz | 140.73 kHz | -46.3% | met |
 
 The CPU time of each bench at tt is given below, measured on the schematic
 core of commit 0f367ed with `/usr/bin/time` around `signoff sim ... --corner
