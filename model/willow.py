@@ -163,6 +163,8 @@ class RangeSamples:
     frequency_hz: np.ndarray
     frequency0_hz: np.ndarray               # at TRIM = 0
     frequency511_hz: np.ndarray             # at TRIM = 511
+    preset: int = 0
+    frequency_preset_hz: np.ndarray = None  # at the power-on word, before calibration
 
 
 @dataclass(frozen=True)
@@ -181,9 +183,11 @@ def gaussian(rng, values, size):
     return rng.normal(values.mean(), values.std(ddof=1), size)
 
 
-def monte_carlo(params, samples=200, seed=1):
+def monte_carlo(params, samples=200, seed=1, preset=0):
     if samples < 2:
         raise ModelError(f"{samples} samples give no spread, at least 2 are needed")
+    if not 0 <= preset < 2 ** BITS:
+        raise ModelError(f"power-on word {preset} is outside 0 to {2 ** BITS - 1}")
     rng = np.random.default_rng(seed)
 
     # shared by both ranges
@@ -223,6 +227,8 @@ def monte_carlo(params, samples=200, seed=1):
             frequency_hz=1 / period(codes),
             frequency0_hz=1 / period(np.zeros(samples, dtype=np.int64)),
             frequency511_hz=1 / (period(full) + oscillator.full_code_residual),
+            preset=preset,
+            frequency_preset_hz=1 / period(np.full(samples, preset, dtype=np.int64)),
         )
         oscillators[name] = oscillator
         nominal[name] = nominal_calibration(params, name)
@@ -266,6 +272,22 @@ def range_figures(samples):
         f"trim511_{name}_3sigma_high_pct_vs_target":    high511_pct,
         f"trim511_{name}_met":                          int(high511_pct < 0),
     }
+
+
+def uncalibrated_figures(result):
+    """Spread of frequency at the power-on word, before any calibration."""
+    values = {}
+    for name in RANGES:
+        samples = result.ranges[name]
+        error_pct = (samples.frequency_preset_hz / samples.target_hz - 1) * 100
+        mean, sigma = spread(samples.frequency_preset_hz)
+        values[f"preset_{name}"] = samples.preset
+        values[f"uncal_mean_{name}_hz"] = mean
+        values[f"uncal_sigma_over_mean_{name}_pct"] = 100 * sigma / mean
+        values[f"uncal_mean_error_{name}_pct"] = float(error_pct.mean())
+        values[f"uncal_min_error_{name}_pct"] = float(error_pct.min())
+        values[f"uncal_max_error_{name}_pct"] = float(error_pct.max())
+    return values
 
 
 def figures(result):

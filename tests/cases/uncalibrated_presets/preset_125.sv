@@ -1,0 +1,5 @@
+module cal_logic #(
+    parameter logic [8:0] TRIM_PRESET     = 9'd125,
+    parameter int         WIDTH           = 9
+) ();
+endmodule

@@ -1,0 +1,4 @@
+module cal_logic #(
+    parameter int WIDTH = 9
+) ();
+endmodule
