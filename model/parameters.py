@@ -29,6 +29,7 @@ class RangeParameters:
     v0_mv: float
     current_rel: tuple
     period0_rel: tuple
+    jitter_s: float = 0.0                   # cycle jitter of the range
 
 
 @dataclass(frozen=True)
@@ -45,7 +46,6 @@ class Parameters:
     skew_s: float
     unit_capacitance_rel: tuple
     comparator_offset_mv: tuple
-    jitter_s: float
     source: dict
 
 
@@ -142,13 +142,13 @@ def load_parameters(path):
     ranges.{slow,fast}.period_us.{code}       oscillator period at that code
     ranges.{slow,fast}.null_error_pct         TDC null error of the range
     ranges.{slow,fast}.v0_mv                  plate swing V0 of the range
+    ranges.{slow,fast}.jitter_ns              cycle jitter, optional, 0 if absent
     window.host_tick_ns                       host clock period that sets T_int
     window.skew_ns                            bound of the window-edge skew
     mismatch.current_rel.{slow,fast}          relative error of I_r
     mismatch.period0_rel.{slow,fast}          relative error of T at TRIM = 0
     mismatch.unit_capacitance_rel             relative error of one unit
     mismatch.comparator_offset_mv             residual offset after auto-zero
-    jitter_ns                                 cycle jitter, optional, 0 if absent
     source                                    runs that made the figures, optional
     ========================================  ====================================
 
@@ -181,6 +181,10 @@ def _parse(path, data):
     if not isinstance(data["corner"], str) or not data["corner"]:
         raise ParameterError(f"corner is not a name ({data['corner']!r})")
 
+    # A file of the older layout would otherwise lose its jitter without a word.
+    if "jitter_ns" in data:
+        raise ParameterError("jitter_ns belongs to each range (ranges.slow.jitter_ns, ranges.fast.jitter_ns)")
+
     # capacitances
     capacitance, where = _section(data, "capacitance_ff", "")
     c_base = _number(capacitance, "base", where, 0, low_open=True) * FEMTO
@@ -206,6 +210,7 @@ def _parse(path, data):
             v0_mv=_number(entry, "v0_mv", where, 0, low_open=True),
             current_rel=_samples(current, name, current_name, -REL_LIMIT, REL_LIMIT),
             period0_rel=_samples(period0, name, period0_name, -REL_LIMIT, REL_LIMIT),
+            jitter_s=_number(entry, "jitter_ns", where, 0, default=0.0) * NANO,
         )
 
     source = data.get("source", {})
@@ -226,6 +231,5 @@ def _parse(path, data):
         unit_capacitance_rel=_samples(mismatch, "unit_capacitance_rel", mismatch_name,
                                       -REL_LIMIT, REL_LIMIT),
         comparator_offset_mv=_samples(mismatch, "comparator_offset_mv", mismatch_name),
-        jitter_s=_number(data, "jitter_ns", "", 0, default=0.0) * NANO,
         source=source,
     )

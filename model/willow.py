@@ -205,7 +205,7 @@ def monte_carlo(params, samples=200, seed=1, preset=0):
         period0 = oscillator.period0 * (1 + gaussian(rng, entry.period0_rel, samples))
         slope = oscillator.k / (1 + gaussian(rng, entry.current_rel, samples))
         weights = oscillator.c_b_eff + oscillator.c_b * bit_error
-        jitter_s = rng.normal(0.0, 1.0, (samples, BITS)) * math.sqrt(2) * params.jitter_s
+        jitter_s = rng.normal(0.0, 1.0, (samples, BITS)) * math.sqrt(2) * entry.jitter_s
 
         def period(code):
             return period0 + slope * np.sum(bits(code) * weights, axis=-1)

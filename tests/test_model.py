@@ -286,3 +286,20 @@ def test_bad_value_fails(tmp_path, edit, message, capsys):
 def test_too_few_samples_fail(capsys):
     assert main([str(TT), "--samples", "1"]) == 2
     assert "at least 2 are needed" in capsys.readouterr().err
+
+
+def test_jitter_is_read_per_range(tmp_path):
+    from model.parameters import ParameterError, load_parameters
+    data = json.loads(TT.read_text())
+    data["ranges"]["slow"]["jitter_ns"] = 73.0
+    data["ranges"]["fast"]["jitter_ns"] = 9.85
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    params = load_parameters(path)
+    assert params.ranges["slow"].jitter_s == pytest.approx(73e-9)
+    assert params.ranges["fast"].jitter_s == pytest.approx(9.85e-9)
+
+    data["jitter_ns"] = 2.0
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParameterError, match="belongs to each range"):
+        load_parameters(path)

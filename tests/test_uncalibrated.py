@@ -100,3 +100,4 @@ def test_preset_outside_nine_bits_fails():
     from model.willow import ModelError, monte_carlo
     with pytest.raises(ModelError):
         monte_carlo(load_parameters(IDEAL), 20, 1, preset=512)
+
