@@ -104,3 +104,34 @@ range-edge: netlist logic simulator layout
 		signoff sim benches/range_edge.toml calibrate_range_edge --corner slow_cold \
 		--samples 0 --out $(BUILD)/range_edge > $(BUILD)/logs/range_edge.log 2>&1; \
 	status=$$?; cat $(BUILD)/logs/range_edge.log $(BUILD)/logs/range_edge.time; exit $$status
+
+# -----------------------------------------------------------------------------
+# Frozen-trim drift over temperature and supply, outside CI
+# -----------------------------------------------------------------------------
+DRIFT_CORNERS := tt,drift_0c,drift_50c,drift_70c,drift_1v08,drift_1v14,drift_1v26,drift_1v32
+
+.PHONY: drift jitter
+
+drift: netlist simulator layout
+	@mkdir -p $(BUILD)/logs
+	/usr/bin/time -o $(BUILD)/logs/drift.time -f 'cpu_s = %U + %S, wall_s = %e' \
+		signoff sim benches/drift.toml drift --corner $(DRIFT_CORNERS) \
+		--samples 0 -j $(SIM_CORES) --out $(BUILD)/drift > $(BUILD)/logs/drift.log 2>&1; \
+	status=$$?; cat $(BUILD)/logs/drift.log $(BUILD)/logs/drift.time; \
+	$(PYTHON) scripts/drift.py $(BUILD)/drift --corners $(DRIFT_CORNERS) \
+		> $(BUILD)/logs/drift.txt; \
+	result=$$?; cat $(BUILD)/logs/drift.txt; \
+	[ $$status -eq 0 ] && [ $$result -eq 0 ]
+
+# -----------------------------------------------------------------------------
+# Cycle-jitter estimate from .noise at typical, outside CI
+# -----------------------------------------------------------------------------
+jitter: netlist simulator layout
+	@mkdir -p $(BUILD)/logs
+	/usr/bin/time -o $(BUILD)/logs/jitter.time -f 'cpu_s = %U + %S, wall_s = %e' \
+		signoff sim benches/jitter.toml jitter --corner tt --samples 0 \
+		--out $(BUILD)/jitter > $(BUILD)/logs/jitter.log 2>&1; \
+	status=$$?; cat $(BUILD)/logs/jitter.log $(BUILD)/logs/jitter.time; \
+	$(PYTHON) scripts/jitter.py $(BUILD)/jitter/spec/jitter/tt > $(BUILD)/logs/jitter.txt; \
+	result=$$?; cat $(BUILD)/logs/jitter.txt; \
+	[ $$status -eq 0 ] && [ $$result -eq 0 ]
