@@ -770,3 +770,172 @@ is -0.008, -0.008 and +0.008 mV at tt, slow_cold and fast_hot, one step of the
 bisection, against -0.008, -0.008 and +0.336 mV before. The null errors
 moved by less than 0.01 points, except the fast range at fast_hot, which went
 from 0.007% to 0.067%.
+
+26 Frequency drift with the trim word frozen
+============================================
+
+The trim word was frozen at the words that calibrate_slow and calibrate_fast
+reached at tt on the extracted core in the CI run of commit eed56bc, 125 on
+the 32.768 kHz range and 89 on the 262.144 kHz range. ``benches/drift.sp``
+measures the settled period of each range with ``benches/measure_period.inc``
+at the points of ``benches/drift.toml``, all with the typical process and
+passives. The figures come from one run of ``make drift SIM_CORES=2`` on
+commit bb36019, with osc_trim extracted from its layout and ptat_ref from its
+schematic. The run took 316 s of CPU (161 s on two cores). Deviations are
+taken against the 27 C, 1.2 V point.
+
+The frequency at each point is given below.
+
+============  ===========  =======  ============  =======
+Point         32.768 kHz   Dev.     262.144 kHz   Dev.
+              range (kHz)           range (kHz)
+============  ===========  =======  ============  =======
+0 C, 1.2 V    33.1976      +3.11%   268.2619      +2.00%
+27 C, 1.2 V   32.1952      0        262.9925      0
+50 C, 1.2 V   31.3035      -2.77%   257.0602      -2.26%
+70 C, 1.2 V   30.5374      -5.15%   250.5638      -4.73%
+27 C, 1.08 V  32.3709      +0.55%   269.8218      +2.60%
+27 C, 1.14 V  32.2782      +0.26%   266.7655      +1.44%
+27 C, 1.26 V  32.1394      -0.17%   258.5797      -1.68%
+27 C, 1.32 V  32.0156      -0.56%   249.2529      -5.22%
+============  ===========  =======  ============  =======
+
+The drift figures are given below, with the coefficients taken between the
+end points of each sweep.
+
+====================================  ==========  ===========
+Figure                                32.768 kHz  262.144 kHz
+====================================  ==========  ===========
+worst deviation, 0 to 70 C            -5.15%      -4.73%
+worst deviation, 1.08 to 1.32 V       -0.56%      -5.22%
+temperature coefficient (ppm/C)       -1180       -961
+supply sensitivity (%/V)              -4.60       -32.6
+====================================  ==========  ===========
+
+The frozen words were found on the core of commit eed56bc, and the core has
+changed since (notes 22 and 24), so at 27 C and 1.2 V the slow range runs
+1.75% below its target and the fast range 0.32% above. The deviations, not
+the absolute frequencies, are the result here.
+
+The frequency falls as the temperature rises, whereas the specification
+expects it to follow absolute temperature through the PTAT current. The
+jitter bench of note 27 prints the trip levels, ramp currents and ramp
+times, and was run at the ends of both sweeps (``signoff sim
+benches/jitter.toml jitter --corner drift_0c,drift_70c,drift_1v08,drift_1v32``
+on commit eedfe9e, 196 s of CPU). From 0 to 70 C the charging current of the
+slow range rose from 18.08 to 22.25 nA (+23%, against +26% of absolute
+temperature). The upper trip level rose from 0.547 to 0.632 V and the lower
+one fell from 0.326 to 0.320 V, so the swing between them grew from 0.221
+to 0.312 V (+41%), faster than the current. The upper comparator's
+0.15u/60u NMOS works in strong inversion against a PTAT load current, and
+the gate voltage it needs for that current rises with temperature. The fast
+range behaves alike.
+
+On the fast range the frequency falls by 7.6% from 1.08 to 1.32 V. Its
+discharge half grew from 1.680 to 1.955 us and its charge half from 2.028 to
+2.056 us, while the trip levels moved by 7 mV and 2 mV and the discharge
+current by 3%. The growth therefore lies after the lower trip level is
+crossed. The discharge half less the swing over the ramp slope rose from
+0.33 to 0.60 us, while the same figure of the charge half moved from 0.70 to
+0.75 us. On the slow range the discharge figure rose from 1.82 to 2.31 us,
+1.6% of its period against 7.1% on the fast range. The most likely cause is
+the lower comparator, whose output L is pulled up by a fixed load current to
+a latch threshold that scales with the supply. That was not checked
+separately.
+
+27 Cycle jitter, an estimate from .noise
+========================================
+
+ngspice has no periodic or transient noise analysis, so the cycle jitter is
+an estimate from small-signal .noise at frozen operating points, not a
+transient-noise simulation. ``make jitter`` runs ``benches/jitter.sp`` at tt
+at the frozen words of note 26, and ``scripts/jitter.py`` integrates the
+spectra that it writes. The source is osc_trim extracted from its layout with
+the schematic of ptat_ref.
+
+A period is the charging ramp of TNODE from the lower to the upper trip level
+and the discharging ramp back, each ended by a threshold comparator (output H
+for the upper level, L for the lower) and the latch. A trip level is the
+TNODE voltage at which the comparator output crosses half the supply, found
+by a DC sweep of TNODE. Three steps give the estimate.
+
+1. Ramp noise. TNODE is held by a voltage source at the upper level with QB
+   held high, which is the charging state, and at the lower level with QB
+   held low. At a trip level the latch has no stable state of its own, so
+   QB must be held. A current-controlled source reads the noise current into
+   the TNODE hold from 1 Hz to 10 GHz. The charge error of a ramp of length
+   T_r and its timing error are ::
+
+       sigma_q^2 = integral of S_i(f) * (sin(pi f T_r) / (pi f))^2 df
+       sigma_r   = sigma_q / I
+
+   with S_i the one-sided density, I the ramp current at the operating point
+   and T_r the time that DIS spends in that state in a settled transient.
+   For white noise this is sigma_r^2 = S_i T_r / (2 I^2).
+
+2. Threshold noise. At the same operating points, with TNODE driven by ac 1,
+   the comparator's output noise is integrated from the cutoff to 10 GHz and
+   divided by its gain at 1 Hz, which gives the input-referred noise
+   sigma_v. The ramp slopes s_c and s_d at the two levels are read over the
+   last 20 mV before each level in the transient.
+
+3. Combination. A ramp's charge error is cleared at the next trip, so it
+   enters one period once. A threshold error moves the end of one ramp and
+   the start of the next. The period runs from one upper trip to the next
+   (CLK rising), so the lower level enters with both slopes, and so does the
+   upper level for noise slower than a period. That weight is used for both
+   levels, which overstates the upper level's faster noise by up to a factor
+   of 1.4 ::
+
+       sigma_T^2 = sigma_r,c^2 + sigma_r,d^2
+                   + (sigma_v,H^2 + sigma_v,L^2) * (1/s_c + 1/s_d)^2
+
+The terms are taken as independent. They share the bias (VPG and VPC), so
+the two ramp terms partly add and the bias parts of the two levels partly
+cancel, and that correlation is not modelled. The estimate also leaves out
+the latch, whose noise the QB hold removes, and the comparators' finite speed
+against the crossing. The flicker noise is cut off at 1 Hz.
+
+The bench and the script refuse a run in which the held operating points'
+VPG lies more than 5 mV from that of the running oscillator, the two ramps'
+currents over their slopes give capacitances more than 10% apart, the ramp
+times do not add up to the period within 1%, a spectrum does not reach the
+cutoff or leaves more than 1% of its variance above 10 GHz, or any of the
+eight rppd resistors of ptat_ref makes no thermal noise in either ramp's
+analysis. The total that ngspice lists for each OSDI device does not match
+its parts (3.98e-4 A for one rppd whose parts are below 1.4e-10 A), so the
+script reads the parts.
+
+The figures below come from one run of ``make jitter`` on commit bb36019
+(52 s of CPU), with the flicker cutoff at 1 Hz.
+
+======================================  ==========  ===========
+Figure                                  32.768 kHz  262.144 kHz
+======================================  ==========  ===========
+trip levels (V)                         0.5763,     0.5765,
+                                        0.3233      0.3234
+ramp currents, charge, discharge (nA)   19.77,      179.56,
+                                        20.23       181.87
+ramp times, charge, discharge (us)      15.58,      2.041,
+                                        15.48       1.758
+capacitance from current and slope      1.063 pF    0.952 pF
+charging ramp term                      28.9 ns     4.66 ns
+discharging ramp term                   32.9 ns     6.33 ns
+upper comparator, input-referred        490 uV      503 uV
+upper comparator gain at 1 Hz           69.3        69.3
+upper comparator term                   52.1 ns     5.30 ns
+lower comparator, input-referred        248 uV      255 uV
+lower comparator gain at 1 Hz           85.6        85.6
+lower comparator term                   26.4 ns     2.69 ns
+cycle jitter                            73.0 ns     9.85 ns
+cycle jitter over the period            2350 ppm    2593 ppm
+cycle jitter, cutoff at 10 Hz           70.9 ns     9.69 ns
+======================================  ==========  ===========
+
+Moving the cutoff from 1 Hz to 10 Hz lowers the figure by 2.9% on the slow
+range and 1.7% on the fast range. The upper comparator is the largest term,
+because its gain at the trip point is only 69. The estimate is well above the
+0.05% that the error budget (willow-tick architecture, section 5) allows for
+oscillator jitter over the two weighed periods. Two independent periods of
+2350 ppm give 1660 ppm of their sum on the slow range. The design was not
+changed here.
