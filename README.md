@@ -43,7 +43,9 @@ SIGNOFF OPEN for willow_tick): `signoff run` whole for the rows, and
 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with the
 simulator set-up of design notes 14 and 19. Every row that this issue of the
 circuit carries is met at every corner; the rows of the error model and the
-logic flow are not built yet (signoff/pending).
+logic flow are not built yet (signoff/pending). The agreement bench is built,
+but it takes the model's parameters from the model's block benches, which are
+not built yet, so its rows are listed as pending too.
 
 The table below gives the rows of the specification.
 
@@ -64,7 +66,8 @@ The table below gives the rows of the specification.
 | Mismatch, 5 samples at tt, 32.768 kHz | within 2% | -0.26% to +0.17% | | | calibrate_slow |
 | Mismatch, 5 samples at tt, 262.144 kHz | within 3% | -0.60% to -0.30% | | | calibrate_fast |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic_bench (Icarus) |
-| Model sigma/mean, agreement, logic flow | | not built | | | |
+| Model sigma/mean, logic flow | | not built | | | |
+| Model against transistors, calibrated frequency, both ranges | within 0.5% at tt | waits for the model's block benches | | | agreement |
 
 The block benches below have no limits of their own and measure what the
 budgets assume. The fast/slow period ratio misses the plan's +5% and -2%
@@ -216,6 +219,13 @@ periods from request to DONE:
 
 It takes about 8 minutes of CPU.
 
+The agreement of the model with the transistors at typical runs both
+calibrations and the model's block benches side by side, one ngspice process
+each, and prints slow_pct and fast_pct with the trim words and frequencies of
+both sides:
+
+    signoff sim signoff/willow_tick.toml agreement --corner tt
+
 The tests, as CI runs them:
 
     make test
@@ -256,7 +266,7 @@ everything from source, runs `make test` and `make rulecheck`, runs
 | `spice/` | cap_array (typed out by `scripts/cap_array.py`), osc_trim, willow_tick, the logic's kit-cell wrapper, wire-load estimates |
 | `rtl/` | calibration logic in SystemVerilog and its d_cosim top |
 | `benches/` | ngspice decks that the sign-off runs |
-| `scripts/` | generator of the typed-out array netlist, layout rule check, layout picture, trim-range judgement, array carry steps |
+| `scripts/` | generator of the typed-out array netlist, layout rule check, layout picture, trim-range judgement, array carry steps, agreement of the model with the transistors |
 | `simulator/` | the PSP103 guard, a simulator workaround loaded by ngspice (design note 14) |
 | `tests/` | tests of the logic, the measurements, the guard and the generated files; planted faults |
 | `doc/` | design notes, the design review and the layout picture |
