@@ -770,3 +770,106 @@ is -0.008, -0.008 and +0.008 mV at tt, slow_cold and fast_hot, one step of the
 bisection, against -0.008, -0.008 and +0.336 mV before. The null errors
 moved by less than 0.01 points, except the fast range at fast_hot, which went
 from 0.007% to 0.067%.
+
+26 Block parameters of the error model
+======================================
+
+The bench ``model`` of ``signoff/willow_tick.toml`` runs
+``scripts/model_bench.py``, which simulates the blocks that set the error
+model's parameters at the corner that signoff gives it, writes ``params.json``
+in its run folder and prints the model's figures over 200 fixed-seed parts.
+Its decks are ``benches/model_oscillator.sp``, ``benches/model_comparator.sp``
+and ``benches/model_capacitance.sp``, templates that the script fills, and
+``benches/tdc_null.sp`` as it stands. The runs of one corner are listed below.
+
+=======================  ==================  ==========================================
+Run                      Deck                Parameters
+=======================  ==================  ==========================================
+capacitance              model_capacitance   C_base and C_unit by ac, sizes read from
+                                             the extracted osc_trim
+unit_mismatch            model_capacitance   32 units with mismatch, seed 1
+oscillator_slow, _fast   model_oscillator    periods at codes 0, 1 to 256 and 511,
+                                             one transient a range
+oscillator_check         model_oscillator    slow range at code 511 alone
+tdc_null                 tdc_null            null error and V0 of both ranges
+comparator_mismatch      model_comparator    residual offset of 8 comparators after
+                                             auto-zero, seed 1
+oscillator_reference,    model_oscillator    period0_rel and current_rel of both
+oscillator_seed1 to 8                        ranges, seeds 1 to 8
+=======================  ==================  ==========================================
+
+Mismatch runs take the corner header with the kit's mismatch sections of the
+MOS, resistor, capacitor and HBT libraries and their own ``.option seed``.
+The kit draws mismatch for each instance, so one run of repeated comparators
+or capacitors gives a whole list. The wiring capacitance on TNODE at
+TRIM = 0 is the sum of the extracted couplings between TNODE with the 24
+bottom-plate nets and every other net, because the idle plates follow TNODE
+through their keepers (159 fF).
+
+Each oscillator run raises EN, waits the 80 us of ``measure_period.inc``,
+and then steps the trim word by ``alter`` of the pin sources, with 2 ns
+edges through 1 kOhm, as soon as a code has its periods. The run pauses
+every 100 time points to count CLK edges. A ``stop when time`` set after the
+transient has begun was missed, because ngspice makes breakpoints of stop
+times only when a transient starts, and stop times set before the run on a
+fixed grid moved the edges by up to 0.04% in a beat with the grid. At
+slow_cold the first fast-range period after one dropped period still read
+0.19% short at code 64 and 0.07% short at code 32, so every step now drops
+the periods that begin within 8 us of it. Two whole periods are then
+measured and must agree with their mean within 0.1%. The slow range at
+code 511 alone (four periods) agreed with the stepped figure within
+0.003% at every corner, against a bound of 0.05% that the bench enforces.
+
+The fast range depends on its history at the level of 0.1%, and the cause
+was not traced. In single runs of the oscillator deck at tt, the fast range
+at code 0 settled at 2.6210 us when started from EN on the slow range and
+switched, against 2.6231 us when started on the fast range. At code 511 it
+read 9.068 us after the whole sequence of single bits and 9.063 us after
+codes 128 and 256 only, and kept that difference over ten periods.
+osc_period gives 9.0633 us. Each nominal run therefore starts its range from
+EN, as the calibrate benches do, and the mismatch lists compare each sample
+with a reference run of the same sequence (slow 0 and 511, RANGE rising,
+fast 511 and 0).
+
+The comparator offsets come from a bisection of 9 cycles over +-4 mV, one
+step of 16 uV. With reltol 1e-4 the simulator solves VB1 and the storage
+nodes to about 50 uV, so the spread of the list (about 0.03 mV) is at the
+resolution of the simulation. Against V0 it is below 0.01% of T_int. The
+model takes no cycle jitter, because no estimate from .noise exists yet
+(signoff/pending, model_jitter), and it takes the window-edge skew as the
+5 ns bound of the error budget.
+
+The figures below were printed by ``signoff sim signoff/willow_tick.toml
+model --corner CORNER``, one run a corner, on the extracted osc_trim. The
+CPU time is that of the whole command, measured with ``/usr/bin/time``.
+
+=================================================  =============  =============  ==============
+Figure                                             tt             slow_cold      fast_hot
+=================================================  =============  =============  ==============
+Calibrated sigma/mean, 32.768 kHz                  0.099%         0.110%         0.175%
+Calibrated sigma/mean, 262.144 kHz                 0.118%         0.121%         0.109%
+Mean calibrated error, 32.768 kHz                  +0.02%         -0.05%         +0.28%
+Mean calibrated error, 262.144 kHz                 -0.27%         -0.17%         -0.03%
+Final codes, 32.768 kHz                            110 to 132     99 to 122      123 to 147
+Final codes, 262.144 kHz                           83 to 99       87 to 112      80 to 94
+TRIM = 0 at 3 sigma above target, worse range      +40.3%         +44.5%         +35.7%
+TRIM = 511 at 3 sigma against target, worse range  -54.0%         -55.7%         -50.7%
+T(511) against the sum of single bits, slow, fast  -1.42, -2.83%  -1.48, -1.76%  -2.08, -3.18%
+TDC null error, slow, fast                         0.139, 0.326%  0.234, 0.239%  -0.108, 0.067%
+V0, slow, fast (mV)                                352.6, 352.5   256.1, 256.2   542.5, 533.4
+C_base, C_unit (fF)                                296.2, 2.743   325.6, 2.996   266.9, 2.490
+Sigma of period0_rel, slow, fast                   1.68, 1.38%    1.79, 2.18%    1.78, 1.14%
+Sigma of current_rel, slow, fast                   1.94, 1.87%    2.33, 2.52%    1.88, 1.63%
+Comparator offset, mean, sigma (mV)                +0.021, 0.026  -0.043, 0.032  +0.035, 0.032
+Stepped against separate run, slow range, 511      -0.003%        -0.003%        -0.002%
+CPU time of the command (s)                        473            433            474
+=================================================  =============  =============  ==============
+
+Both rows of the specification, 0.6% and the stretch of 0.3%, are met at
+every corner. The wiring on TNODE at TRIM = 0 is 159.4 fF at every corner,
+and the sigma of unit_capacitance_rel 0.83%, because the seed is the same
+and the kit's MIM mismatch is relative. The model was also run once more on
+each of the three parameter files with the unit mismatch, the comparator
+offsets or the skew set to zero, and no sigma/mean moved by more than 0.01
+points. The spread is therefore that of the final code's place within one
+trim step, set by the part-to-part spread of the periods.

@@ -101,10 +101,10 @@ The table below lists every finding with its present state.
        extracted core. After the array change of design note 21 and C_base
        at 14 um, both ranges meet the rule at every corner, the fast range
        at TRIM = 0 by 0.6% at cross_ff_slow_rc (design note 20). The
-       model's mismatch terms at every corner are still to come
-       (signoff/pending, trim_range_mismatch).
+       model draws both ends with the mismatch of the reference, mirrors
+       and thresholds from its own runs at every corner (design note 26).
      - ``make trim-range`` (outside CI); osc_period at every corner; the
-       model (not built yet).
+       model bench at every corner (``trim_range_met``).
    * - R10
      - A window-length check that counts CLK edges discards a valid window
        of a slow part again and again, so DONE never rises.

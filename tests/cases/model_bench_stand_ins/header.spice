@@ -1,0 +1,4 @@
+* stand-in corner
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+.param vdd=1.2

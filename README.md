@@ -42,8 +42,9 @@ SIGNOFF OPEN for willow_tick): `signoff run` whole for the rows, and
 `signoff/willow_tick.toml` inside that run. The benches run at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with the
 simulator set-up of design notes 14 and 19. Every row that this issue of the
-circuit carries is met at every corner; the rows of the error model and the
-logic flow are not built yet (signoff/pending).
+circuit carries is met at every corner; the agreement rows and the logic flow
+are not built yet (signoff/pending). The error model's rows were added after
+that run and are given under Error model below.
 
 The table below gives the rows of the specification.
 
@@ -64,7 +65,7 @@ The table below gives the rows of the specification.
 | Mismatch, 5 samples at tt, 32.768 kHz | within 2% | -0.26% to +0.17% | | | calibrate_slow |
 | Mismatch, 5 samples at tt, 262.144 kHz | within 3% | -0.60% to -0.30% | | | calibrate_fast |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic_bench (Icarus) |
-| Model sigma/mean, agreement, logic flow | | not built | | | |
+| Model against transistors, logic flow | | not built | | | |
 
 The block benches below have no limits of their own and measure what the
 budgets assume. The fast/slow period ratio misses the plan's +5% and -2%
@@ -85,6 +86,28 @@ meant to close it is not in the core yet (design note 16).
 | VB1, VB2/VB1 | 513 mV, 0.30 | 449 mV, 0.30 | 635 mV, 0.30 | divider |
 | VB1 settling after SEN rises | 10.6 us | 14.6 us | 10.5 us | divider |
 | sense_bias current, SEN high and low | 191, 0.14 nA | 139, 0.05 nA | 265, 1.67 nA | divider |
+
+### Error model
+
+The error model in `model/` calibrates 200 fixed-seed parts with the 9-bit
+search of the logic. Its parameters come from block simulations that the
+bench `model` makes at the corner (`scripts/model_bench.py`, design note
+26): the oscillator's periods at codes 0, each single bit and 511 on both
+ranges, the TDC's null error and V0, the MIM capacitances and the wiring on
+TNODE, and mismatch lists of the oscillator with its reference, the array
+unit and the comparator after auto-zero. The table below was printed by one
+run of `signoff sim signoff/willow_tick.toml model` at each corner on the
+extracted osc_trim, outside CI. The model takes no cycle jitter yet
+(signoff/pending, model_jitter).
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Calibrated sigma/mean, worse range | at most 0.6% (0.3% stretch) | 0.118% | 0.121% | 0.175% |
+| Mean calibrated error, 32.768 kHz | | +0.02% | -0.05% | +0.28% |
+| Mean calibrated error, 262.144 kHz | | -0.27% | -0.17% | -0.03% |
+| TRIM = 0 at 3 sigma, worse range | at least 5% above target | +40.3% | +44.5% | +35.7% |
+| TRIM = 511 at 3 sigma, worse range | below target | -54.0% | -55.7% | -50.7% |
+| CPU time of the bench | | 473 s | 433 s | 474 s |
 
 ### Crossings
 
@@ -224,6 +247,12 @@ The drawn block, its project rule check and its sign-off:
 
     make layout rulecheck && signoff run signoff/osc_trim.toml
 
+The error model at one corner, which simulates its blocks, writes
+`params.json` in the run folder and prints the model's figures (about
+8 minutes of CPU):
+
+    signoff sim signoff/willow_tick.toml model --corner tt
+
 Three runs stay outside CI because of their length: `make crossings` runs
 the shortest bench of each block at the crossings of the specification's
 ranges, `make trim-range` runs the ends of the trim range with 30 mismatch
@@ -256,7 +285,8 @@ everything from source, runs `make test` and `make rulecheck`, runs
 | `spice/` | cap_array (typed out by `scripts/cap_array.py`), osc_trim, willow_tick, the logic's kit-cell wrapper, wire-load estimates |
 | `rtl/` | calibration logic in SystemVerilog and its d_cosim top |
 | `benches/` | ngspice decks that the sign-off runs |
-| `scripts/` | generator of the typed-out array netlist, layout rule check, layout picture, trim-range judgement, array carry steps |
+| `model/` | error model of the calibrated oscillator in Python, run by the bench `model` |
+| `scripts/` | generator of the typed-out array netlist, layout rule check, layout picture, trim-range judgement, array carry steps, block simulations of the error model |
 | `simulator/` | the PSP103 guard, a simulator workaround loaded by ngspice (design note 14) |
 | `tests/` | tests of the logic, the measurements, the guard and the generated files; planted faults |
 | `doc/` | design notes, the design review and the layout picture |
