@@ -5,6 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
 
 PYTHON  ?= python3
+comma   := ,
 BUILD   := build
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 
@@ -134,4 +135,23 @@ jitter: netlist simulator layout
 	status=$$?; cat $(BUILD)/logs/jitter.log $(BUILD)/logs/jitter.time; \
 	$(PYTHON) scripts/jitter.py $(BUILD)/jitter/spec/jitter/tt > $(BUILD)/logs/jitter.txt; \
 	result=$$?; cat $(BUILD)/logs/jitter.txt; \
+	[ $$status -eq 0 ] && [ $$result -eq 0 ]
+
+# -----------------------------------------------------------------------------
+# Frequency spread at the power-on trim word, error model, outside CI
+# -----------------------------------------------------------------------------
+.PHONY: uncalibrated
+UNCAL_CORNERS := tt,slow_cold,fast_hot
+
+uncalibrated: netlist simulator layout
+	@mkdir -p $(BUILD)/logs
+	/usr/bin/time -o $(BUILD)/logs/uncalibrated.time -f 'cpu_s = %U + %S, wall_s = %e' \
+		signoff sim signoff/willow_tick.toml model --corner $(UNCAL_CORNERS) \
+		--samples 0 -j $(SIM_CORES) --out $(BUILD)/uncalibrated \
+		> $(BUILD)/logs/uncalibrated.log 2>&1; \
+	status=$$?; cat $(BUILD)/logs/uncalibrated.log $(BUILD)/logs/uncalibrated.time; \
+	$(PYTHON) scripts/uncalibrated.py \
+		$(foreach corner,$(subst $(comma), ,$(UNCAL_CORNERS)),$(BUILD)/uncalibrated/spec/model/$(corner)/params.json) \
+		> $(BUILD)/logs/uncalibrated.txt; \
+	result=$$?; cat $(BUILD)/logs/uncalibrated.txt; \
 	[ $$status -eq 0 ] && [ $$result -eq 0 ]

@@ -73,7 +73,7 @@ end
 
 * The run pauses every 100 time points. A stop at a given time would add a
 * breakpoint, which restarts the integration and moves the edges.
-let t_limit = t_settle + 2 * (wanted + 3) * mean(guesses) * steps + mean(drops * guesses) * steps
+let t_limit = t_settle + 8 * ((wanted + 3) * mean(guesses) + mean(drops * guesses)) * steps
 
 let points  = 100
 stop after $&points
@@ -128,7 +128,10 @@ while k lt steps
     end
     let t_start = t_edge
   end
-  if now - t_start gt 2 * (drops[k] + wanted + 3) * guesses[k]
+  * The guesses are those of the slowest locked corner. A clock up to eight
+  * times slower is still measured, so a part whose range cannot reach its
+  * target gives periods, and only a stopped clock ends the run.
+  if now - t_start gt 8 * (drops[k] + wanted + 3) * guesses[k]
     echo "model_oscillator: too few CLK edges at step $&k"
     quit 1
   end

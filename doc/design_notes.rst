@@ -1026,9 +1026,13 @@ The comparator offsets come from a bisection of 9 cycles over +-4 mV, one
 step of 16 uV. With reltol 1e-4 the simulator solves VB1 and the storage
 nodes to about 50 uV, so the spread of the list (about 0.03 mV) is at the
 resolution of the simulation. Against V0 it is below 0.01% of T_int. The
-model takes no cycle jitter, because no estimate from .noise exists yet
-(signoff/pending, model_jitter), and it takes the window-edge skew as the
-5 ns bound of the error budget.
+window-edge skew is taken as the 5 ns bound of the error budget.
+
+The figures below were taken before the model took a cycle jitter. Since
+then the bench also runs ``benches/jitter.sp`` and gives each range the
+cycle jitter estimated from .noise (note 28), which the model draws once
+per decision, scaled by the square root of the two weighed periods. The
+figures with the jitter are those of the CI run given in the README.
 
 The figures below were printed by ``signoff sim signoff/willow_tick.toml
 model --corner CORNER``, one run a corner, on the extracted osc_trim. The
@@ -1064,3 +1068,46 @@ each of the three parameter files with the unit mismatch, the comparator
 offsets or the skew set to zero, and no sigma/mean moved by more than 0.01
 points. The spread is therefore that of the final code's place within one
 trim step, set by the part-to-part spread of the periods.
+
+30 The planted fault of the error model
+=======================================
+
+The fault of the model's row was aimed first at the comparator's auto-zero,
+the switch driven by the wrong phase so that the stored offset is not
+cancelled. Three versions were run as patches on a copy of the comparator
+schematic, through the ``model_comparator`` deck at tt (8 comparators with
+mismatch, seed 1), and none moves model_sigma:
+
+- The drain of MZN on VB1 in place of its storage node: every offset read
+  0.0078 mV, the same as without the fault. The second stage's auto-zero
+  stores what the first stage leaves, so the comparator as a whole is still
+  nulled.
+- MZN and MZP driven by zero_b: the offsets moved to -3.0 to -3.76 mV, a
+  common shift with a spread of about 0.25 mV. Against V0 of 353 mV the
+  shift moves every part's calibrated frequency alike and the spread is
+  below 0.1% of the window, so sigma/mean hardly changes.
+- All four auto-zero switches driven by zero_b: the comparator no longer
+  decides (every offset at the -3.99 mV end of the bracket) and tdc_null
+  stops with "flip point outside the +-4 mV bracket". That is a bench that
+  fails to run, not a figure that the fault moves.
+
+The auto-zero of two stages is therefore robust against a single wrong
+phase, and the fault was moved to the oscillator, whose range switching
+sets both the model's periods and the spread of the final codes. The
+planted fault ``tests/faults/range_source_phase.patch`` routes the gate of
+Msrp, the switch between source units 1 to 8 and the timing node's source
+line, to RNG in place of RNGB in ``layout/osc_trim.tcl``, so the extracted
+core carries it into every bench. The eight units are then cut off on the
+262.144 kHz range and the fast range runs far slow of its target even at
+TRIM = 0. A clock that slow outran the oscillator deck's watchdog, which
+allowed twice the expected time for the periods of a code; it now allows
+eight times, so the faulted periods are measured rather than the run
+stopped.
+
+One run of ``signoff sim signoff/willow_tick.toml model --corner tt`` on a
+copy with the patch applied and ``make layout`` rebuilt printed a
+sigma/mean of 2.057% with the fast range pinned at code 0 and -65.7% from
+its target, against 0.118% without the patch and the 0.6% of the row, in
+475 s of CPU. The ``[[fault]]`` entry in ``signoff/willow_tick.toml`` names
+model_sigma as the row that it must fail; the CI run given in the README
+reruns it at every corner.

@@ -20,6 +20,9 @@ if str(ROOT) not in sys.path:
 from model.parameters import BITS, CODES, RANGES, ParameterError, load_parameters  # noqa: E402
 from model.willow import ModelError, figures, monte_carlo                         # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+import jitter                                                                       # noqa: E402
+
 BENCHES = ROOT / "benches"
 
 # -----------------------------------------------------------------------------
@@ -48,6 +51,7 @@ FEMTO           = 1e-15
 # The window-edge skew is the bound of the error budget and is not simulated
 # here.
 SKEW_NS = 5.0
+JITTER_CELLS = ("ptat_ref", "osc_trim")         # the cells of benches/jitter.sp
 
 MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
                  "cornerHBT.lib")
@@ -617,6 +621,35 @@ TDC_FIGURES = ("null_error_pct", "v0_mv", "fast_range_null_error_pct", "fast_ran
 TDC_NAMES   = re.compile(rf"^({'|'.join(TDC_FIGURES)})$")
 
 
+def subcircuit_text(text, cell):
+    """The lines of one .subckt of a netlist, from its header to its .ends."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*$", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    return match.group(0)
+
+
+def cycle_jitter(folder, header, netlist):
+    """Cycle jitter of each range, the estimate from .noise of benches/jitter.sp."""
+    runner = Runner(folder)
+    runner.run("run", build_deck(BENCHES / "jitter.sp", header, netlist))
+
+    # The resistor check of scripts/jitter.py counts the rppd instances of
+    # the cells beside the run, so it gets only the cells that the deck uses.
+    text = read_text(netlist, "netlist")
+    blocks = [subcircuit_text(text, cell) for cell in JITTER_CELLS]
+    (pathlib.Path(folder) / "cells.spice").write_text("\n".join(blocks) + "\n")
+    try:
+        values, spectra, _ = jitter.read_run(folder)
+        cutoff = jitter.CUTOFFS_HZ[0]
+        results = {name: jitter.estimate(values, spectra, name, cutoff)["cycle_jitter"]
+                   for name in RANGES}
+    except jitter.InputError as error:
+        raise BenchError(f"jitter: {error}") from None
+    return results, runner.cpu["run"]
+
+
 def converter_figures(runner, name, header, netlist):
     text = runner.run(name, build_deck(BENCHES / "tdc_null.sp", header, netlist))
     return pick(printed_values(text, TDC_NAMES), TDC_FIGURES, name)
@@ -674,6 +707,9 @@ def extract_parameters(out_dir):
                for seed in SEEDS]
     lists = mismatch_lists(samples, reference)
 
+    # cycle jitter, an estimate from .noise
+    jitter_s, runner.cpu["jitter"] = cycle_jitter(out_dir / "jitter", nominal, netlist)
+
     data = {
         "corner": corner.name,
         "vdd": corner.vdd,
@@ -700,7 +736,9 @@ def extract_parameters(out_dir):
             "oscillator_mismatch": "oscillator_seed*.log against oscillator_reference.log, "
                                    f"seeds {SEEDS[0]} to {SEEDS[-1]}",
             "window": "host tick from benches/calibrate.inc, skew bound of the error budget",
-            "jitter_ns": "not simulated, so the model takes none",
+            "jitter_ns": "jitter/run.log: benches/jitter.sp, an estimate from small-signal "
+                         f".noise at frozen operating points, flicker cut off at "
+                         f"{jitter.CUTOFFS_HZ[0]:g} Hz",
         },
     }
     for name, prefix in (("slow", ""), ("fast", "fast_range_")):
@@ -709,6 +747,7 @@ def extract_parameters(out_dir):
             "period_us": {str(code): value * 1e6 for code, value in periods[name].items()},
             "null_error_pct": converter[f"{prefix}null_error_pct"],
             "v0_mv": converter[f"{prefix}v0_mv"],
+            "jitter_ns": jitter_s[name] * 1e9,
         }
 
     path = out_dir / "params.json"
@@ -751,6 +790,7 @@ def parameter_figures(params, checks):
     for name, entry in params.ranges.items():
         values[f"null_error_{name}_pct"] = entry.null_error * 100
         values[f"v0_{name}_mv"] = entry.v0_mv
+        values[f"jitter_{name}_ns"] = entry.jitter_s * 1e9
         for code in CODES:
             values[f"period_{name}_{code}_us"] = entry.period_s[code] * 1e6
         values[f"period0_sigma_{name}_pct"] = spread(entry.period0_rel)[1] * 100

@@ -364,3 +364,35 @@ def test_comparator_template(runner):
     offsets = bench.comparator_offsets(runner, "comparators", HEADER,
                                        STAND_INS / "comparator.spice", 2)
     assert offsets == pytest.approx([0.7, 0.7], abs=8 / 2 ** bench.BISECTIONS)
+
+
+# -----------------------------------------------------------------------------
+# Cells handed to the jitter bench
+# -----------------------------------------------------------------------------
+NETLIST = """\
+* cells
+.subckt ptat_ref EN VPG VPC VDD VSS
+XR1 a b VSS rppd w=0.5e-6 l=20e-6
+.ends ptat_ref
+
+.subckt sense_bias SEN VPG VPC VPGS VPCS VDD VSS
+XR2 a b VSS rppd w=0.5e-6 l=20e-6
+.ends sense_bias
+
+.subckt osc_trim RNG CLKI VDD VSS
+M1 a b c d nmos
+.ends osc_trim
+"""
+
+
+def test_subcircuit_text_takes_one_cell():
+    text = bench.subcircuit_text(NETLIST, "ptat_ref")
+    assert text.splitlines()[0] == ".subckt ptat_ref EN VPG VPC VDD VSS"
+    assert text.splitlines()[-1] == ".ends ptat_ref"
+    assert "XR2" not in text
+    assert "M1" in bench.subcircuit_text(NETLIST, "osc_trim")
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(bench.BenchError, match="no subcircuit"):
+        bench.subcircuit_text(NETLIST, "comparator")
