@@ -36,8 +36,10 @@ wiring capacitance and no wire resistance. The other blocks are schematic
 netlists with junction areas, joined by the wire-load estimates of
 `spice/wireload.spice` for the routes that no layout holds yet. Every figure
 in the first two tables was printed by one run of `.ci/run` on a clean clone
-of commit eed56bc (36 minutes on 8 cores, SIGNOFF PASS for osc_trim and
-SIGNOFF OPEN for willow_tick): `signoff run` whole for the rows, and
+of commit f2df640 (51 minutes on 8 cores, SIGNOFF OPEN for willow_tick;
+osc_trim failed there only because its planted array_open_via fault was no
+longer caught, which design note 26 records and the next commit repairs
+without touching a circuit): `signoff run` whole for the rows, and
 `signoff sim` for the block benches. The column "Run" names the bench of
 `signoff/willow_tick.toml` inside that run. The benches run at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with the
@@ -49,20 +51,20 @@ The table below gives the rows of the specification.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Calibrated error, 32.768 kHz | within 2% | -0.17% | -0.11% | +0.47% | calibrate_slow |
-| Calibrated error, 262.144 kHz | within 3% | -0.36% | +0.09% | -0.41% | calibrate_fast |
-| Trim word after calibration, 32.768 kHz | | 125 | 108 | 163 | calibrate_slow |
-| Trim word after calibration, 262.144 kHz | | 89 | 93 | 93 | calibrate_fast |
-| Periods, request to DONE, 32.768 kHz | at most 96 | 62 | 59 | 59 | calibrate_slow |
-| Periods, request to DONE, 262.144 kHz | at most 96 | 59 | 60 | 61 | calibrate_fast |
+| Calibrated error, 32.768 kHz | within 2% | +0.02% | +0.08% | +0.47% | calibrate_slow |
+| Calibrated error, 262.144 kHz | within 3% | -0.53% | -0.35% | -0.20% | calibrate_fast |
+| Trim word after calibration, 32.768 kHz | | 120 | 108 | 135 | calibrate_slow |
+| Trim word after calibration, 262.144 kHz | | 92 | 101 | 88 | calibrate_fast |
+| Periods, request to DONE, 32.768 kHz | at most 96 | 61 | 59 | 59 | calibrate_slow |
+| Periods, request to DONE, 262.144 kHz | at most 96 | 60 | 61 | 57 | calibrate_fast |
 | Supply power after DONE, 32.768 kHz | at most 0.6 uW at tt | 0.36 uW | 0.22 uW | 0.78 uW | calibrate_slow |
-| Supply power after DONE, 262.144 kHz | at most 1.6 uW at tt | 0.74 uW | 0.42 uW | 1.48 uW | calibrate_fast |
-| Start-up, 32.768 kHz | at most 1000 us | 30.1 us | 34.1 us | 28.1 us | startup |
-| Start-up, 262.144 kHz | at most 1000 us | 26.6 us | 32.0 us | 24.3 us | startup |
+| Supply power after DONE, 262.144 kHz | at most 1.6 uW at tt | 0.74 uW | 0.42 uW | 1.52 uW | calibrate_fast |
+| Start-up, 32.768 kHz | at most 1000 us | 33.5 us | 39.4 us | 31.4 us | startup |
+| Start-up, 262.144 kHz | at most 1000 us | 25.4 us | 30.0 us | 23.8 us | startup |
 | Reference settling | at most 300 us | 54.5 us | 61.1 us | 50.4 us | ref_startup |
-| Comparator phase margin | at least 60 deg | 91.1 deg | 91.0 deg | 93.1 deg | comparator_loop |
-| Mismatch, 5 samples at tt, 32.768 kHz | within 2% | -0.26% to +0.17% | | | calibrate_slow |
-| Mismatch, 5 samples at tt, 262.144 kHz | within 3% | -0.60% to -0.30% | | | calibrate_fast |
+| Comparator phase margin | at least 60 deg | 91.1 deg | 91.0 deg | 92.5 deg | comparator_loop |
+| Mismatch, 5 samples at tt, 32.768 kHz | within 2% | -0.13% to +0.09% | | | calibrate_slow |
+| Mismatch, 5 samples at tt, 262.144 kHz | within 3% | -0.58% to -0.44% | | | calibrate_fast |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic_bench (Icarus) |
 | Model sigma/mean, agreement, logic flow | | not built | | | |
 
@@ -75,16 +77,30 @@ meant to close it is not in the core yet (design note 16).
 
 | Figure | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
-| Untrimmed frequency, slow range | 55.7 kHz | 53.1 kHz | 61.4 kHz | osc_period |
-| Untrimmed frequency, fast range | 350.9 kHz | 359.4 kHz | 352.5 kHz | osc_period |
-| Period ratio T(511)/T(0), slow range | 3.84 | 3.89 | 3.55 | osc_period |
-| Fast/slow period ratio against 1/8, code 0 and 511 | +27.0%, +5.4% | +18.3%, +1.1% | +39.4%, +20.9% | osc_period |
-| TDC null error | 0.14% | 0.17% | 0.02% | tdc_null |
-| V0, lowest B, highest A | 343, 143, 520 mV | 285, 130, 477 mV | 440, 132, 619 mV | tdc_null |
-| Comparator residual offset | -0.008 mV | -0.008 mV | 0.10 mV | tdc_null |
+| Untrimmed frequency, slow range | 54.9 kHz | 53.4 kHz | 57.1 kHz | osc_period |
+| Untrimmed frequency, fast range | 381.3 kHz | 402.5 kHz | 366.2 kHz | osc_period |
+| Period ratio T(511)/T(0), slow range | 3.84 | 3.90 | 3.71 | osc_period |
+| Fast/slow period ratio against 1/8, code 0 and 511 | +15.3%, +3.9% | +6.1%, +0.4% | +24.7%, +7.7% | osc_period |
+| TDC null error, slow and fast range | 0.14%, 0.33% | 0.23%, 0.24% | -0.11%, 0.07% | tdc_null |
+| V0, lowest B, highest A, slow range | 353, 149, 541 mV | 256, 130, 477 mV | 542, 105, 745 mV | tdc_null |
+| VB1 lift during the flip, slow and fast range | 15, 118 mV | 13, 104 mV | 19, 146 mV | tdc_null |
+| Comparator residual offset | -0.008 mV | -0.008 mV | +0.008 mV | tdc_null |
 | VB1, VB2/VB1 | 513 mV, 0.30 | 449 mV, 0.30 | 635 mV, 0.30 | divider |
 | VB1 settling after SEN rises | 10.6 us | 14.6 us | 10.5 us | divider |
 | sense_bias current, SEN high and low | 191, 0.14 nA | 139, 0.05 nA | 265, 1.67 nA | divider |
+| VPG and VNG step, RANGE rising | -20, +24 mV | -14, +25 mV | -16, +19 mV | range_step |
+| VPG and VNG step, RANGE falling | +10, -11 mV | +9, -36 mV | +10, -12 mV | range_step |
+| First and second fast period after RANGE rises, against settled | -3.5%, -0.9% | -2.3%, -0.7% | -2.2%, -0.4% | range_step |
+| First and second slow period after RANGE falls, against settled | 0.00%, 0.00% | +2.5%, +0.01% | -0.01%, 0.00% | range_step |
+
+range_step runs ptat_ref with the extracted osc_trim at code 255, with the
+bias settled, and raises and lowers RANGE with the oscillator running
+(design note 22). Before the range units kept their gates on VPG and VNG,
+the same edge at tt lifted VPG by 182 mV and the first fast period was 3.4
+times the settled one. A whole calibration requested in the same CLK period
+as RANGE rises, with the oscillator already running on the slow range, was
+run once outside CI at slow_cold (`make range-edge`): it ended at TRIM = 101
+with -0.35% error after 59 periods and 0.42 uW, in 508 s of CPU.
 
 ### Crossings
 
