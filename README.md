@@ -112,8 +112,9 @@ ranges, the TDC's null error and V0, the MIM capacitances and the wiring on
 TNODE, and mismatch lists of the oscillator with its reference, the array
 unit and the comparator after auto-zero. The table below was printed by one
 run of `signoff sim signoff/willow_tick.toml model` at each corner on the
-extracted osc_trim, outside CI. The model takes no cycle jitter yet
-(signoff/pending, model_jitter).
+extracted osc_trim, outside CI, before the bench drew the cycle jitter of
+each range; the figures of the CI run, with the jitter, are given in the
+table of rows above.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -123,6 +124,25 @@ extracted osc_trim, outside CI. The model takes no cycle jitter yet
 | TRIM = 0 at 3 sigma, worse range | at least 5% above target | +40.3% | +44.5% | +35.7% |
 | TRIM = 511 at 3 sigma, worse range | below target | -54.0% | -55.7% | -50.7% |
 | CPU time of the bench | | 473 s | 433 s | 474 s |
+
+The drift with the trim word frozen and the cycle jitter below come from the
+extracted osc_trim with the schematic of ptat_ref, outside CI: `make drift
+SIM_CORES=2` on commit bb36019 (316 s of CPU, design note 27) and `make
+jitter` on the same commit (52 s of CPU, design note 28). The trim words
+were frozen at 125 and 89, the words of the CI run of commit eed56bc at tt.
+The jitter is an estimate from small-signal .noise at frozen operating
+points, not a transient-noise simulation; it is above the 0.05% that the
+error budget gives the oscillator's jitter over the two weighed periods
+(signoff/pending, jitter_budget), and the model draws it in every decision.
+The frequency falls as the temperature rises, because the swing between the
+trip levels grows faster than the PTAT current (design note 27).
+
+| Figure | 32.768 kHz | 262.144 kHz | Run |
+|---|---|---|---|
+| Worst deviation, 0 to 70 C, 1.2 V | -5.15% | -4.73% | drift |
+| Worst deviation, 1.08 to 1.32 V, 27 C | -0.56% | -5.22% | drift |
+| Temperature coefficient | -1180 ppm/C | -961 ppm/C | drift |
+| Cycle jitter at tt, estimate from .noise | 73.0 ns (2350 ppm) | 9.85 ns (2593 ppm) | jitter |
 
 ### Crossings
 
@@ -268,6 +288,10 @@ both sides:
 
     signoff sim signoff/willow_tick.toml agreement --corner tt
 
+It took 1779 s of CPU (521 s the slow calibration, 627 s the fast one,
+631 s the model's block benches) and 10.5 minutes on three cores, with a CI
+run sharing the machine.
+
 The tests, as CI runs them:
 
     make test
@@ -287,7 +311,12 @@ the shortest bench of each block at the crossings of the specification's
 ranges, `make trim-range` runs the ends of the trim range with 30 mismatch
 samples at slow_cold, fast_hot and the crossings, and `make array-steps`
 measures the steps of the drawn array at its major carries on the
-262.144 kHz range at tt (about 4 minutes of CPU).
+262.144 kHz range at tt (about 4 minutes of CPU). Three more serve the
+datasheet: `make drift` measures both ranges with the trim word frozen from
+0 to 70 C and from 1.08 to 1.32 V, `make jitter` gives the cycle-jitter
+estimate from .noise at tt, and `make uncalibrated` runs the model bench at
+tt, slow_cold and fast_hot and prints the frequency spread of 200 model parts
+at the power-on trim word (`scripts/uncalibrated.py`).
 
 ## Sign-off
 
@@ -304,6 +333,13 @@ is signed off. A last line of `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) builds
 everything from source, runs `make test` and `make rulecheck`, runs
 `signoff run` whole on both configurations and prints that list.
+
+Each configuration plants its faults as patches on a copy and expects a
+named row to fail: `ptat_startup` takes the gate drive from the reference's
+start-up injector (reference_startup), `range_source_phase` drives the
+oscillator's source range switch with RNG in place of RNGB in the drawn core
+(model_sigma, design note 30), and `array_open_via` leaves out one via of the
+drawn trim array (array_span).
 
 ## Layout of the repository
 
