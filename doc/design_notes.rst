@@ -1093,21 +1093,50 @@ mismatch, seed 1), and none moves model_sigma:
 
 The auto-zero of two stages is therefore robust against a single wrong
 phase, and the fault was moved to the oscillator, whose range switching
-sets both the model's periods and the spread of the final codes. The
-planted fault ``tests/faults/range_source_phase.patch`` routes the gate of
-Msrp, the switch between source units 1 to 8 and the timing node's source
-line, to RNG in place of RNGB in ``layout/osc_trim.tcl``, so the extracted
-core carries it into every bench. The eight units are then cut off on the
-262.144 kHz range and the fast range runs far slow of its target even at
-TRIM = 0. A clock that slow outran the oscillator deck's watchdog, which
-allowed twice the expected time for the periods of a code; it now allows
-eight times, so the faulted periods are measured rather than the run
-stopped.
+sets both the model's periods and the spread of the final codes.
+
+The first version routed the gate of Msrp, the switch between source units
+1 to 8 and the timing node's source line, to RNG in place of RNGB in
+``layout/osc_trim.tcl``. Run once at tt before the bench drew the jitter, it
+printed a sigma/mean of 2.057% with the fast range pinned at code 0 and
+-65.7% from its target, against 0.118% without it, after the oscillator
+deck's watchdog was raised from twice to eight times the expected time of
+a code so that so slow a clock is measured rather than the run stopped.
+In the CI run of commit b065ae6, with the jitter drawn, it failed to give a
+figure at all, for two reasons:
+
+- signoff names the nets of the extracted core after the schematic only
+  when LVS matches them, and a planted fault in the drawn core is extracted
+  without LVS. The core's inner nets then had names made of coordinates,
+  and the jitter bench, which probes H, L, DIS and QB, stopped with "no
+  such vector". Fix: ``layout/osc_trim.tcl`` labels every net of both
+  metal3 channels that is neither a port nor labelled at the top edge with
+  its name in the flattened schematic (``xcore_h`` and so on). The clean
+  core extracts, matches and simulates as before (``signoff run
+  signoff/osc_trim.toml`` gave the same array_span figures to every
+  digit), and a faulted core keeps the names that the benches use.
+- With the labels, the same fault stopped the model bench at its own check:
+  the slow range at code 511 read 1.295% apart between the stepped run and
+  a separate run, against 0.05%, because with the gate on RNG the eight
+  units join the slow range. A version with the gate on its own source
+  PSRCR left the slow range 0.051% apart, through the switch's leakage at
+  zero gate voltage.
+
+The planted fault is now ``tests/faults/range_source_off.patch``: the gate
+of Msrp goes to VDD in place of RNGB. On the 32.768 kHz range RNGB is at VDD,
+so that range sees the same circuit; on the 262.144 kHz range the switch
+never closes and one source unit charges TNODE against nine sink units, so
+the fast clock runs about five times slow. Its jitter bench then ended the
+settled transient before two whole periods, because ``benches/jitter.sp``
+expects typical periods. The model bench now gives the jitter deck each
+range's expected period at its trim word, summed from the periods that it
+measured at code 0 and each single bit.
 
 One run of ``signoff sim signoff/willow_tick.toml model --corner tt`` on a
 copy with the patch applied and ``make layout`` rebuilt printed a
-sigma/mean of 2.057% with the fast range pinned at code 0 and -65.7% from
-its target, against 0.118% without the patch and the 0.6% of the row, in
-475 s of CPU. The ``[[fault]]`` entry in ``signoff/willow_tick.toml`` names
-model_sigma as the row that it must fail; the CI run given in the README
-reruns it at every corner.
+sigma/mean of 1.943% on the fast range, every part pinned at code 0 and
+-65.3% from its target on average, against 0.193% for that range without
+the fault (the CI run of commit b065ae6) and the 0.6% of the row. The slow
+range gave 0.187%. The bench took 538 s of CPU. The ``[[fault]]`` entry in
+``signoff/willow_tick.toml`` names model_sigma as the row that it must
+fail; the CI run given in the README reruns it at every corner.

@@ -289,3 +289,15 @@ The table below lists every finding with its present state.
        residual offset at fast_hot is now 0.008 mV, one step of the
        bench's bisection.
      - tdc_null at every corner (offset_mv).
+   * - R26
+     - A fault planted in the drawn core is extracted without LVS, so the
+       core's inner nets had names made of coordinates and the jitter bench
+       of the error model lost H, L, DIS and QB; a fast range several times
+       slow also outran the jitter bench's settled transient.
+     - medium
+     - The inner nets of the core's channels carry labels with their
+       flattened schematic names, and the model bench gives the jitter deck
+       each range's expected period from the periods that it measured
+       (design note 30).
+     - The range_source_off fault of ``signoff run
+       signoff/willow_tick.toml``; test_model_bench (``make test``).

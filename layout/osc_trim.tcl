@@ -311,6 +311,8 @@ proc core::channel {tracks top pitch ports {list stubs}} {
     set stubs [set ::core::$list]
     set ytrack [dict create]
     set extent [dict create]
+    set lows   [dict create]
+    set highs  [dict create]
     set i 0
     foreach net $tracks {
         dict set ytrack $net [expr {$top - $i * $pitch}]
@@ -327,7 +329,27 @@ proc core::channel {tracks top pitch ports {list stubs}} {
         set lo [tcl::mathfunc::min {*}$xs]
         set hi [tcl::mathfunc::max {*}$xs]
         if {$net in $ports} {set lo 0}
+        dict set lows $net $lo
+        dict set highs $net $hi
         rect metal3 $lo [expr {$y - 0.15}] $hi [expr {$y + 0.15}]
+    }
+
+    # Every net of the core that is neither a port nor labelled at the top
+    # edge is labelled on its track with its name in the flattened
+    # schematic of osc_trim (instance Xcore), so that a netlist extracted
+    # without LVS names the nodes that the benches probe as the schematic
+    # does.
+    set topnets {}
+    foreach stub $stubs {
+        lassign $stub net x y side half
+        if {$side eq "t"} {lappend topnets $net}
+    }
+    foreach net $tracks {
+        if {$net in $ports || $net in $topnets} continue
+        set y [dict get $ytrack $net]
+        box values [um [dict get $lows $net]] [um [expr {$y - 0.15}]] \
+            [um [dict get $highs $net]] [um [expr {$y + 0.15}]]
+        label xcore_$net c metal3
     }
 
     foreach stub $stubs {

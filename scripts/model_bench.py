@@ -630,10 +630,45 @@ def subcircuit_text(text, cell):
     return match.group(0)
 
 
-def cycle_jitter(folder, header, netlist):
+JITTER_RANGE = re.compile(r"^[ \t]*set code = (?P<code>\d+)[ \t]*\n[ \t]*set name = (?P<name>\w+)[ \t]*\n"
+                          r"[ \t]*set t_est = (?P<t_est>\S+)[ \t]*$", re.MULTILINE)
+
+
+def superposed_period(periods, code):
+    """Period at a code from those at code 0 and at each single bit."""
+    base = periods[0]
+    return base + sum(periods[1 << bit] - base for bit in range(BITS) if code >> bit & 1)
+
+
+def jitter_deck(text, periods):
+    """The jitter deck with each range's expected period from the measured periods.
+
+    benches/jitter.sp expects the periods of a typical part, and its settled
+    transient runs for five of them. A clock several times slower, such as
+    a range with a switch that never closes, then ends the transient before
+    two whole periods.
+    """
+    found = {}
+
+    def fill(match):
+        name, code = match["name"], int(match["code"])
+        if name not in periods or name in found or code >= 2 ** BITS:
+            raise BenchError(f"benches/jitter.sp: unexpected range {name} at code {code}")
+        found[name] = superposed_period(periods[name], code)
+        head = match.group(0)[:match.start("t_est") - match.start()]
+        return f"{head}{found[name]:.4e}"
+
+    text = JITTER_RANGE.sub(fill, text)
+    if sorted(found) != sorted(periods):
+        raise BenchError("benches/jitter.sp: expected one code and period estimate a range, "
+                         f"found {', '.join(sorted(found)) or 'none'}")
+    return text
+
+
+def cycle_jitter(folder, header, netlist, periods):
     """Cycle jitter of each range, the estimate from .noise of benches/jitter.sp."""
     runner = Runner(folder)
-    runner.run("run", build_deck(BENCHES / "jitter.sp", header, netlist))
+    runner.run("run", jitter_deck(build_deck(BENCHES / "jitter.sp", header, netlist), periods))
 
     # The resistor check of scripts/jitter.py counts the rppd instances of
     # the cells beside the run, so it gets only the cells that the deck uses.
@@ -708,7 +743,7 @@ def extract_parameters(out_dir):
     lists = mismatch_lists(samples, reference)
 
     # cycle jitter, an estimate from .noise
-    jitter_s, runner.cpu["jitter"] = cycle_jitter(out_dir / "jitter", nominal, netlist)
+    jitter_s, runner.cpu["jitter"] = cycle_jitter(out_dir / "jitter", nominal, netlist, periods)
 
     data = {
         "corner": corner.name,

@@ -396,3 +396,45 @@ def test_subcircuit_text_takes_one_cell():
 def test_missing_subcircuit_fails():
     with pytest.raises(bench.BenchError, match="no subcircuit"):
         bench.subcircuit_text(NETLIST, "comparator")
+
+
+# -----------------------------------------------------------------------------
+# Expected periods of the jitter deck
+# -----------------------------------------------------------------------------
+def linear_periods(base, step):
+    """Periods at code 0 and each single bit of a range whose period is base + step * code."""
+    return {0: base, **{1 << bit: base + step * (1 << bit) for bit in range(bench.BITS)}}
+
+
+JITTER_PERIODS = {"slow": linear_periods(18e-6, 0.1e-6), "fast": linear_periods(2.6e-6, 0.012e-6)}
+
+
+def estimates(text):
+    return [float(line.split("=")[1]) for line in text.splitlines()
+            if line.strip().startswith("set t_est =")]
+
+
+def test_superposed_period_known_answer():
+    # code 125 = 1 + 4 + 8 + 16 + 32 + 64
+    assert bench.superposed_period(JITTER_PERIODS["slow"], 125) == pytest.approx(30.5e-6, rel=1e-9)
+    assert bench.superposed_period(JITTER_PERIODS["fast"], 0) == pytest.approx(2.6e-6, rel=1e-9)
+
+
+def test_jitter_deck_takes_the_measured_periods():
+    text = (ROOT / "benches" / "jitter.sp").read_text()
+    assert estimates(bench.jitter_deck(text, JITTER_PERIODS)) == pytest.approx([30.5e-6, 3.668e-6],
+                                                                              rel=1e-4)
+    # a fast range five times slower gets five times the estimate
+    slower = dict(JITTER_PERIODS, fast={code: 5 * value
+                                        for code, value in JITTER_PERIODS["fast"].items()})
+    assert estimates(bench.jitter_deck(text, slower)) == pytest.approx([30.5e-6, 18.34e-6],
+                                                                      rel=1e-4)
+
+
+def test_jitter_deck_without_a_range_fails():
+    text = (ROOT / "benches" / "jitter.sp").read_text()
+    assert "set name = fast" in text
+    with pytest.raises(BenchError, match="one code and period estimate a range"):
+        bench.jitter_deck(text.replace("set name = fast", "set label = fast"), JITTER_PERIODS)
+    with pytest.raises(BenchError, match="unexpected range"):
+        bench.jitter_deck(text.replace("set name = fast", "set name = slow"), JITTER_PERIODS)

@@ -245,7 +245,10 @@ every two bottom plates (design note 21). One TopMetal1 sheet joins every
 top plate to TNODE, and the base capacitor stands beside the array. Below it, the mirror and cascode columns are interdigitated with a
 dummy at each end, and the comparators, latch, drivers and current switches
 form one cluster with short local wiring (design note 17). Substrate ties
-lie along every NMOS rail.
+lie along every NMOS rail. Every inner net of the core's two metal3
+channels carries a label with its name in the flattened schematic, so a
+netlist extracted without LVS still names the nodes that the benches probe
+(design note 30).
 
 The sign-off of the drawn block alone is `signoff run signoff/osc_trim.toml`:
 the kit's KLayout DRC deck, LVS by netgen against the schematic of osc_core
@@ -336,10 +339,10 @@ everything from source, runs `make test` and `make rulecheck`, runs
 
 Each configuration plants its faults as patches on a copy and expects a
 named row to fail: `ptat_startup` takes the gate drive from the reference's
-start-up injector (reference_startup), `range_source_phase` drives the
-oscillator's source range switch with RNG in place of RNGB in the drawn core
-(model_sigma, design note 30), and `array_open_via` leaves out one via of the
-drawn trim array (array_span).
+start-up injector (reference_startup), `range_source_off` ties the gate of
+the oscillator's source range switch to VDD in the drawn core, so the fast
+range runs with one source unit (model_sigma, design note 30), and
+`array_open_via` leaves out one via of the drawn trim array (array_span).
 
 ## Layout of the repository
 
