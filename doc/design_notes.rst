@@ -1122,21 +1122,82 @@ figure at all, for two reasons:
   PSRCR left the slow range 0.051% apart, through the switch's leakage at
   zero gate voltage.
 
-The planted fault is now ``tests/faults/range_source_off.patch``: the gate
-of Msrp goes to VDD in place of RNGB. On the 32.768 kHz range RNGB is at VDD,
-so that range sees the same circuit; on the 262.144 kHz range the switch
-never closes and one source unit charges TNODE against nine sink units, so
-the fast clock runs about five times slow. Its jitter bench then ended the
-settled transient before two whole periods, because ``benches/jitter.sp``
-expects typical periods. The model bench now gives the jitter deck each
-range's expected period at its trim word, summed from the periods that it
-measured at code 0 and each single bit.
+The third version, ``range_source_off``, routed the gate of Msrp to VDD in
+place of RNGB. On the 32.768 kHz range RNGB is at VDD, so that range sees
+the same circuit; on the 262.144 kHz range the switch never closes and one
+source unit charges TNODE against nine sink units, so the fast clock runs
+about five times slow. Its jitter bench then ended the settled transient
+before two whole periods, because ``benches/jitter.sp`` expects typical
+periods; the model bench now gives the jitter deck each range's expected
+period at its trim word, summed from the periods that it measured at code 0
+and each single bit. In the CI run of commit b8247e3 this fault gave a
+sigma/mean of 1.943% at tt and 2.309% at slow_cold, but at fast_hot the
+faulted fast range read 12.197 us at code 1 against 12.210 us at code 0,
+and the parameter check refused periods that do not rise with the code. The
+drains of the eight idle units float on PSRCR behind the open switch, and
+the most likely cause is a slow drift of that node and of the switch's
+leakage during the run; it was not traced. A fault that leaves one corner
+without a figure does not turn the row into a miss, so this one was
+dropped too.
 
-One run of ``signoff sim signoff/willow_tick.toml model --corner tt`` on a
-copy with the patch applied and ``make layout`` rebuilt printed a
-sigma/mean of 1.943% on the fast range, every part pinned at code 0 and
--65.3% from its target on average, against 0.193% for that range without
-the fault (the CI run of commit b065ae6) and the 0.6% of the row. The slow
-range gave 0.187%. The bench took 538 s of CPU. The ``[[fault]]`` entry in
-``signoff/willow_tick.toml`` names model_sigma as the row that it must
-fail; the CI run given in the README reruns it at every corner.
+The planted fault is now ``tests/faults/array_row_tap.patch``, in the drawn
+trim array rather than the core: the switch and keeper of the lowest
+32-unit row of bit 8 take their gates from TRIM7 in place of TRIM8. TRIM8
+then switches 224 units and TRIM7 160, every single bit still lengthens the
+period more than the bit below it, and no trim word gives between 127 and
+160 units. Parts whose target lies in that gap calibrate to one end of it,
+several percent from the target, while every block keeps working at every
+corner.
+
+One run of ``signoff sim signoff/willow_tick.toml model --corner CORNER``
+at each corner, on a copy of commit b8247e3 with the patch applied and
+``make layout`` rebuilt, printed the figures below against those of the
+clean core in the CI run of the same commit.
+
+=====================================  ===========  ===========  ===========
+Figure                                 tt           slow_cold    fast_hot
+=====================================  ===========  ===========  ===========
+sigma/mean, 32.768 kHz, with fault     0.251%       0.212%       1.256%
+sigma/mean, 32.768 kHz, clean          0.196%       0.214%       0.249%
+final codes, 32.768 kHz, with fault    110 to 127   99 to 122    123 to 127
+mean error, 32.768 kHz, with fault     +0.05%       -0.05%       +2.98%
+CPU of the block simulations           543 s        506 s        588 s
+=====================================  ===========  ===========  ===========
+
+The 262.144 kHz range calibrates below 127 units at every corner and is not
+moved. At fast_hot the slow range needs 123 to 147 units, so most parts end
+at 127 and the row reads 1.256% against its 0.6%; the fault is caught
+there, and the ``[[fault]]`` entry in ``signoff/willow_tick.toml`` names
+model_sigma as the row that it must fail. At tt only the few parts above
+127 units move, and at slow_cold none.
+
+31 Frequency spread at the power-on trim word
+=============================================
+
+``make uncalibrated`` runs the model bench at tt, slow_cold and fast_hot and
+then ``scripts/uncalibrated.py``, which reads TRIM_PRESET from
+``rtl/cal_logic.sv`` and gives the frequency of 200 model parts at that
+word. The figures below come from ``scripts/uncalibrated.py`` alone, run on
+the three ``params.json`` files that the bench ``model`` wrote in the CI run
+of commit b8247e3, which are the files that the target would write; the
+target itself was not run. The model draws the mismatch of the oscillator
+with its reference; the periods are those of the extracted osc_trim.
+
+=========  =====  ===========  ==========  =======  ===========  ===========
+Corner     Range  Mean         Mean error  Sigma    Lowest       Highest
+=========  =====  ===========  ==========  =======  ===========  ===========
+tt         slow   55.348 kHz   +68.91%     1.72%    +61.40%      +77.00%
+tt         fast   384.021 kHz  +46.49%     1.40%    +40.35%      +51.50%
+slow_cold  slow   53.913 kHz   +64.53%     1.85%    +56.71%      +73.00%
+slow_cold  fast   405.567 kHz  +54.71%     2.21%    +44.68%      +63.21%
+fast_hot   slow   56.423 kHz   +72.19%     1.79%    +64.23%      +80.79%
+fast_hot   fast   368.333 kHz  +40.51%     1.15%    +35.63%      +44.44%
+=========  =====  ===========  ==========  =======  ===========  ===========
+
+TRIM_PRESET is 0 in the present logic, the fastest word, so an
+uncalibrated part runs 36% to 81% fast. The spread about the mean, 1.15% to
+2.21%, is what a preset near the target would leave, together with the
+corner's shift of the mean. This is a miss of what a datasheet reader
+expects of a sleep clock before its first calibration; the preset belongs
+with the calibration logic, and the figures are to be taken again once it
+is set.

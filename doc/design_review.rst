@@ -299,5 +299,6 @@ The table below lists every finding with its present state.
        flattened schematic names, and the model bench gives the jitter deck
        each range's expected period from the periods that it measured
        (design note 30).
-     - The range_source_off fault of ``signoff run
-       signoff/willow_tick.toml``; test_model_bench (``make test``).
+     - The array_row_tap fault of ``signoff run
+       signoff/willow_tick.toml``, whose netlist is extracted without LVS;
+       test_model_bench (``make test``).

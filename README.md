@@ -36,16 +36,17 @@ wiring capacitance and no wire resistance. The other blocks are schematic
 netlists with junction areas, joined by the wire-load estimates of
 `spice/wireload.spice` for the routes that no layout holds yet. Every figure
 in the first two tables was printed by one run of `.ci/run` on a clean clone
-of commit f2df640 (51 minutes on 8 cores, SIGNOFF OPEN for willow_tick;
-osc_trim failed there only because its planted array_open_via fault was no
-longer caught, which design note 26 records and the next commit repairs
-without touching a circuit): `signoff run` whole for the rows, and
+of commit b8247e3 (49 minutes on 8 cores, SIGNOFF PASS for osc_trim;
+willow_tick failed there only because its planted fault of that commit,
+range_source_off, left one corner without a figure, which design note 30
+records and the next commit replaces without touching a circuit):
+`signoff run` whole for the rows, and
 `signoff sim` for the block benches. The column "Run" names the bench of
 `signoff/willow_tick.toml` inside that run. The benches run at tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C), with the
 simulator set-up of design notes 14 and 19. Every row of the circuit is met
-at every corner; the rows of the error model and the logic flow are not
-built yet (signoff/pending).
+at every corner, and so are the rows of the error model; the rows of the
+logic flow are not built yet (signoff/pending).
 
 The table below gives the rows of the specification.
 
@@ -66,7 +67,10 @@ The table below gives the rows of the specification.
 | Mismatch, 5 samples at tt, 32.768 kHz | within 2% | -0.13% to +0.09% | | | calibrate_slow |
 | Mismatch, 5 samples at tt, 262.144 kHz | within 3% | -0.58% to -0.44% | | | calibrate_fast |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic_bench (Icarus) |
-| Model against transistors, logic flow | | not built | | | |
+| Calibrated sigma/mean, 200 model parts, worse range | at most 0.6% (0.3% stretch) | 0.196% | 0.214% | 0.249% | model |
+| Model against transistors, 32.768 kHz | within 0.5% | -0.14% | | | agreement |
+| Model against transistors, 262.144 kHz | within 0.5% | +0.25% | | | agreement |
+| Logic flow | | not built | | | |
 
 The block benches below have no limits of their own and measure what the
 budgets assume. The fast/slow period ratio misses the plan's +5% and -2%
@@ -109,21 +113,48 @@ search of the logic. Its parameters come from block simulations that the
 bench `model` makes at the corner (`scripts/model_bench.py`, design note
 29): the oscillator's periods at codes 0, each single bit and 511 on both
 ranges, the TDC's null error and V0, the MIM capacitances and the wiring on
-TNODE, and mismatch lists of the oscillator with its reference, the array
-unit and the comparator after auto-zero. The table below was printed by one
-run of `signoff sim signoff/willow_tick.toml model` at each corner on the
-extracted osc_trim, outside CI, before the bench drew the cycle jitter of
-each range; the figures of the CI run, with the jitter, are given in the
-table of rows above.
+TNODE, mismatch lists of the oscillator with its reference, the array unit
+and the comparator after auto-zero, and each range's cycle jitter, the
+estimate from .noise of `benches/jitter.sp` (design note 28). Every figure
+below was printed by the bench `model` in the CI run of commit b8247e3
+given above, on the extracted osc_trim and the schematics of the other
+blocks; the parameters are simulated, the sigma/mean and the 3-sigma ends
+come from the model. The block simulations took 551 to 629 s of CPU a
+corner in that run, more than the 10 minutes that the bench aims at on
+fast_hot (signoff/pending, cpu_time).
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Calibrated sigma/mean, worse range | at most 0.6% (0.3% stretch) | 0.118% | 0.121% | 0.175% |
-| Mean calibrated error, 32.768 kHz | | +0.02% | -0.05% | +0.28% |
-| Mean calibrated error, 262.144 kHz | | -0.27% | -0.17% | -0.03% |
-| TRIM = 0 at 3 sigma, worse range | at least 5% above target | +40.3% | +44.5% | +35.7% |
-| TRIM = 511 at 3 sigma, worse range | below target | -54.0% | -55.7% | -50.7% |
-| CPU time of the bench | | 473 s | 433 s | 474 s |
+| Figure | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| Calibrated sigma/mean, 32.768 kHz | at most 0.6% (0.3% stretch) | 0.196% | 0.214% | 0.249% | model |
+| Calibrated sigma/mean, 262.144 kHz | at most 0.6% (0.3% stretch) | 0.193% | 0.195% | 0.183% | model |
+| Mean calibrated error, 32.768 kHz |  | +0.02% | -0.04% | +0.30% | model |
+| Mean calibrated error, 262.144 kHz |  | -0.30% | -0.20% | -0.04% | model |
+| Final codes, 32.768 kHz |  | 109 to 132 | 99 to 122 | 123 to 147 | model |
+| Final codes, 262.144 kHz |  | 82 to 100 | 87 to 111 | 80 to 95 | model |
+| TRIM = 0 at 3 sigma against target, slow, fast | at least +5% | +60.2%, +40.3% | +55.4%, +44.5% | +62.9%, +35.7% | model |
+| TRIM = 511 at 3 sigma against target, slow, fast | below target | -54.0%, -55.8% | -55.7%, -55.8% | -50.7%, -54.5% | model |
+| Cycle jitter, slow, fast (estimate from .noise) |  | 73.0, 9.85 ns | 87.4, 10.96 ns | 62.0, 8.52 ns | model |
+| TDC null error, slow, fast |  | 0.139, 0.326% | 0.234, 0.239% | -0.108, 0.067% | model |
+| Sigma of period0_rel, slow, fast |  | 1.68, 1.38% | 1.79, 2.18% | 1.78, 1.14% | model |
+| Sigma of current_rel, slow, fast |  | 1.94, 1.87% | 2.33, 2.52% | 1.88, 1.63% | model |
+| Comparator offset after auto-zero, mean, sigma |  | +0.021, 0.026 mV | -0.043, 0.032 mV | +0.035, 0.032 mV | model |
+| CPU of the block simulations | under 10 minutes | 590 s | 551 s | 629 s | model |
+
+The bench `agreement` calibrates the nominal part in the model and the whole
+circuit on transistors in the same run at tt, side by side, one ngspice
+process each (`scripts/agreement.py`):
+
+| Figure | Limit | 32.768 kHz | 262.144 kHz |
+|---|---|---|---|
+| Model against transistors | within 0.5% | -0.14% | +0.25% |
+| Trim word, model and transistors | | 119, 120 | 90, 92 |
+| Calibrated frequency, model and transistors | | 32.728, 32.775 kHz | 261.400, 260.753 kHz |
+
+The planted fault `array_row_tap` (design note 30) turns model_sigma into
+a miss: run once at each corner on a copy of commit b8247e3 with its patch,
+the 32.768 kHz range's sigma/mean read 1.256% at fast_hot, where most parts
+end at 127 units below a gap that no trim word reaches, and 0.251% and
+0.212% at tt and slow_cold.
 
 The drift with the trim word frozen and the cycle jitter below come from the
 extracted osc_trim with the schematic of ptat_ref, outside CI: `make drift
@@ -143,6 +174,13 @@ trip levels grows faster than the PTAT current (design note 27).
 | Worst deviation, 1.08 to 1.32 V, 27 C | -0.56% | -5.22% | drift |
 | Temperature coefficient | -1180 ppm/C | -961 ppm/C | drift |
 | Cycle jitter at tt, estimate from .noise | 73.0 ns (2350 ppm) | 9.85 ns (2593 ppm) | jitter |
+
+At the power-on trim word, TRIM_PRESET = 0, the 200 model parts of each
+corner run 56.7% to 80.8% fast on the 32.768 kHz range and 35.6% to 63.2%
+fast on the 262.144 kHz range over tt, slow_cold and fast_hot, with a
+sigma of 1.15% to 2.21% about each corner's mean (`scripts/uncalibrated.py`
+on the parameter files of the CI run given above, design note 31). The
+preset near the target is not set yet (signoff/pending, trim_preset).
 
 ### Crossings
 
@@ -291,9 +329,8 @@ both sides:
 
     signoff sim signoff/willow_tick.toml agreement --corner tt
 
-It took 1779 s of CPU (521 s the slow calibration, 627 s the fast one,
-631 s the model's block benches) and 10.5 minutes on three cores, with a CI
-run sharing the machine.
+In the CI run given above it took 1680 s of CPU: 497 s the slow
+calibration, 596 s the fast one and 588 s the model's block benches.
 
 The tests, as CI runs them:
 
@@ -339,9 +376,9 @@ everything from source, runs `make test` and `make rulecheck`, runs
 
 Each configuration plants its faults as patches on a copy and expects a
 named row to fail: `ptat_startup` takes the gate drive from the reference's
-start-up injector (reference_startup), `range_source_off` ties the gate of
-the oscillator's source range switch to VDD in the drawn core, so the fast
-range runs with one source unit (model_sigma, design note 30), and
+start-up injector (reference_startup), `array_row_tap` wires one 32-unit
+row of the trim array's MSB to TRIM7 in the drawn core, so no trim word
+reaches the 33 units between 127 and 160 (model_sigma, design note 30), and
 `array_open_via` leaves out one via of the drawn trim array (array_span).
 
 ## Layout of the repository
