@@ -36,10 +36,8 @@ wiring capacitance and no wire resistance. The other blocks are schematic
 netlists with junction areas, joined by the wire-load estimates of
 `spice/wireload.spice` for the routes that no layout holds yet. Every figure
 in the first two tables was printed by one run of `.ci/run` on a clean clone
-of commit b8247e3 (49 minutes on 8 cores, SIGNOFF PASS for osc_trim;
-willow_tick failed there only because its planted fault of that commit,
-range_source_off, left one corner without a figure, which design note 30
-records and the next commit replaces without touching a circuit):
+of commit 6c2271b (47 minutes and 248 CPU minutes on 8 cores, SIGNOFF PASS
+for osc_trim, SIGNOFF OPEN for willow_tick with every planted fault caught):
 `signoff run` whole for the rows, and
 `signoff sim` for the block benches. The column "Run" names the bench of
 `signoff/willow_tick.toml` inside that run. The benches run at tt (1.2 V,
@@ -116,12 +114,13 @@ ranges, the TDC's null error and V0, the MIM capacitances and the wiring on
 TNODE, mismatch lists of the oscillator with its reference, the array unit
 and the comparator after auto-zero, and each range's cycle jitter, the
 estimate from .noise of `benches/jitter.sp` (design note 28). Every figure
-below was printed by the bench `model` in the CI run of commit b8247e3
+below was printed by the bench `model` in the CI run of commit 6c2271b
 given above, on the extracted osc_trim and the schematics of the other
 blocks; the parameters are simulated, the sigma/mean and the 3-sigma ends
-come from the model. The block simulations took 551 to 629 s of CPU a
-corner in that run, more than the 10 minutes that the bench aims at on
-fast_hot (signoff/pending, cpu_time).
+come from the model. The block simulations took 521 to 596 s of CPU a
+corner in that run, within the 10 minutes that the bench aims at, but 551
+to 629 s in the CI run of commit b8247e3 with the same figures, so the aim
+is not met with a margin (signoff/pending, cpu_time).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -138,7 +137,7 @@ fast_hot (signoff/pending, cpu_time).
 | Sigma of period0_rel, slow, fast |  | 1.68, 1.38% | 1.79, 2.18% | 1.78, 1.14% | model |
 | Sigma of current_rel, slow, fast |  | 1.94, 1.87% | 2.33, 2.52% | 1.88, 1.63% | model |
 | Comparator offset after auto-zero, mean, sigma |  | +0.021, 0.026 mV | -0.043, 0.032 mV | +0.035, 0.032 mV | model |
-| CPU of the block simulations | under 10 minutes | 590 s | 551 s | 629 s | model |
+| CPU of the block simulations | under 10 minutes | 553 s | 521 s | 596 s | model |
 
 The bench `agreement` calibrates the nominal part in the model and the whole
 circuit on transistors in the same run at tt, side by side, one ngspice
@@ -179,7 +178,7 @@ At the power-on trim word, TRIM_PRESET = 0, the 200 model parts of each
 corner run 56.7% to 80.8% fast on the 32.768 kHz range and 35.6% to 63.2%
 fast on the 262.144 kHz range over tt, slow_cold and fast_hot, with a
 sigma of 1.15% to 2.21% about each corner's mean (`scripts/uncalibrated.py`
-on the parameter files of the CI run given above, design note 31). The
+on the parameter files of the CI run of commit b8247e3, design note 31). The
 preset near the target is not set yet (signoff/pending, trim_preset).
 
 ### Crossings
@@ -329,8 +328,8 @@ both sides:
 
     signoff sim signoff/willow_tick.toml agreement --corner tt
 
-In the CI run given above it took 1680 s of CPU: 497 s the slow
-calibration, 596 s the fast one and 588 s the model's block benches.
+In the CI run given above it took 1564 s of CPU: 460 s the slow
+calibration, 546 s the fast one and 557 s the model's block benches.
 
 The tests, as CI runs them:
 
