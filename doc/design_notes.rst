@@ -1171,6 +1171,18 @@ there, and the ``[[fault]]`` entry in ``signoff/willow_tick.toml`` names
 model_sigma as the row that it must fail. At tt only the few parts above
 127 units move, and at slow_cold none.
 
+Two repetitions were found on reading the change again and are left as
+they stand. The bench ``agreement`` simulates the model's blocks at tt
+again (557 s of CPU in the CI run of commit 6c2271b) although the bench
+``model`` simulates the same decks at tt in the same run, because each
+bench must stand alone in its own run folder. ``superposed_period`` in
+``scripts/model_bench.py`` sums the single-bit steps as
+``derive_oscillator`` in ``model/willow.py`` does; it serves only to size
+the jitter deck's transient, before ``params.json`` exists. The model
+decks run at the 200 ns maximum step of note 19; no run at a smaller
+step was made for them, so their step independence rests on note 19 and
+on the stepped-against-separate check of note 29.
+
 31 Frequency spread at the power-on trim word
 =============================================
 
