@@ -91,7 +91,7 @@ array-steps: netlist simulator layout
 		signoff sim benches/array_steps.toml array_steps --corner tt \
 		--out $(BUILD)/array_steps > $(BUILD)/logs/array_steps.log 2>&1; \
 	status=$$?; cat $(BUILD)/logs/array_steps.time; \
-	$(PYTHON) scripts/array_steps.py $(BUILD)/array_steps/spec/array_steps/tt/run.log \
+	$(PYTHON) scripts/array_steps.py --range fast $(BUILD)/array_steps/spec/array_steps/tt/run.log \
 		> $(BUILD)/logs/array_steps.txt; \
 	result=$$?; cat $(BUILD)/logs/array_steps.txt; \
 	[ $$status -eq 0 ] && [ $$result -eq 0 ]

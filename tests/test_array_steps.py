@@ -17,7 +17,7 @@ spec.loader.exec_module(array_steps)
 def periods(extra=None):
     """10 ns a code from 1000 ns, plus extra ns from the given codes on."""
     table = {}
-    for code in array_steps.CODES:
+    for code in array_steps.CODES["fast"]:
         table[code] = 1000.0 + 10.0 * code
         for start, add in (extra or {}).items():
             if code >= start:
@@ -124,3 +124,70 @@ def test_span_that_does_not_grow_fails(tmp_path):
     table = periods()
     table[511] = table[0]
     assert array_steps.main([str(write(tmp_path, table))]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Slow range: period gaps at the major carries
+# -----------------------------------------------------------------------------
+def slow_log(tmp_path, extra=None):
+    """20 us at TRIM = 0, 80 ns a code, plus extra ns from the given codes on."""
+    table = {}
+    for code in array_steps.CODES["slow"]:
+        table[code] = 20000.0 + 80.0 * code
+        for start, add in (extra or {}).items():
+            if code >= start:
+                table[code] += add
+    return table, write(tmp_path, table)
+
+
+def test_slow_known_gap(tmp_path, capsys):
+    # 400 ns more from 128 on: T(127) = 30160 ns, T(128) = 30640 ns
+    table, path = slow_log(tmp_path, {128: 400.0})
+    assert array_steps.main(["--range", "slow", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert f"gap_pct_127_128 = {480.0 / 30160.0 * 100:.3f}" in out
+    assert f"gap_pct_63_64 = {80.0 / 25040.0 * 100:.3f}" in out
+    assert f"max_carry_gap_pct = {480.0 / 30160.0 * 100:.3f}" in out
+    assert "gap_pct_0_1" not in out
+
+
+def test_slow_gap_doubles(tmp_path):
+    one, _ = slow_log(tmp_path, {256: 200.0})
+    two, _ = slow_log(tmp_path, {256: 480.0})
+    ratio = array_steps.gaps(two)[255] / array_steps.gaps(one)[255]
+    # 280 ns against 560 ns on the same T(255)
+    assert ratio == pytest.approx(2.0, rel=1e-9)
+
+
+# gaps of 1.5% and 0.9% at the carries into bits 6 and 8, then the other way
+@pytest.mark.parametrize("at_64, at_256, worst", [(1.5, 0.9, 64), (0.9, 1.5, 256)])
+def test_slow_worst_gap_in_either_order(tmp_path, capsys, at_64, at_256, worst):
+    table = {code: 20000.0 + 80.0 * code for code in array_steps.CODES["slow"]}
+    table[64] = table[63] * (1 + at_64 / 100)
+    for code in (127, 128, 255):
+        table[code] += table[64] - (20000.0 + 80.0 * 64)
+    table[256] = table[255] * (1 + at_256 / 100)
+    table[511] = table[256] + 80.0 * 255
+    path = write(tmp_path, table)
+    assert array_steps.main(["--range", "slow", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert f"max_carry_gap_pct = {1.5:.3f}" in out
+    assert f"gap_pct_{worst - 1}_{worst} = {1.5:.3f}" in out
+
+
+def test_slow_log_from_signoff_dir(tmp_path, monkeypatch, capsys):
+    _, path = slow_log(tmp_path, {128: 400.0})
+    monkeypatch.setenv("SIGNOFF_DIR", str(path.parent))
+    assert array_steps.main(["--range", "slow"]) == 0
+    assert "max_carry_gap_pct" in capsys.readouterr().out
+
+
+def test_slow_missing_code_fails(tmp_path):
+    table, _ = slow_log(tmp_path)
+    del table[255]
+    assert array_steps.main(["--range", "slow", str(write(tmp_path, table))]) == 1
+
+
+def test_no_log_and_no_signoff_dir_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert array_steps.main(["--range", "slow"]) == 1
