@@ -1213,3 +1213,69 @@ corner's shift of the mean. This is a miss of what a datasheet reader
 expects of a sleep clock before its first calibration; the preset belongs
 with the calibration logic, and the figures are to be taken again once it
 is set.
+
+32 The comparator's latch gave up fast decisions during the strobe
+===================================================================
+
+A run of calibrate_slow at fast_hot with eight fixed-seed mismatch samples
+(``signoff sim signoff/willow_tick.toml calibrate_slow --corner fast_hot
+--samples 8`` on the circuits of commit 958f7be) ended three parts at
+TRIM = 41, 56 and 56, 37% to 39% fast. Their searches read trials as slow
+that were fast.
+
+The latch is a PMOS pair (MLR, MLS) on its own tail, with the cross-coupled
+pairs MXR/MXS and MYR/MYS above it, so the winning decide node is pulled up
+only through its own input device. During the compare phase the second
+stage's output sig2_out sits near VSS for a fast decision, and the off
+feedback switch MZS2 leaks sig2_gate down towards it. When CMP falls with
+the strobe, out1 returns to its auto-zero level and sig2_gate ends below its
+own, so sig2_out rails high a few microseconds into the strobe and cuts off
+MLS. latch_s and decide_s were then held by nothing, against about 0.6 nA
+of off-state leakage of MYS and MRS at fast_hot, and the latch flipped to
+decide_r before CLK sampled DEC at the end of the strobe. A slow decision is held through MLR,
+whose gate ref2_out never sees the input, so it was never at risk.
+
+``benches/decision_hold.sp`` now shows the fault on the converter and the
+IP's own bias: six decisions with residues of both signs (about 5, 33 and
+103 mV at fast_hot) and a 37 us strobe, half the longest period at
+TRIM = 511 over the corners. On the unchanged comparator it read the
+decisions at -101 and -32 mV as slow at fast_hot.
+
+The mend is a keeper on each latch node: a 0.15u/4u PMOS from latch_tail to
+latch_s (latch_r), whose gate is a minimum inverter of decide_s (decide_r).
+It stays off while the latch regenerates and turns on only once its own
+side has won, so the winner's latch node, and through MXS its decide node,
+stays up whatever the input does afterwards. At fast_hot it gives about
+1.7 uA against 0.3 nA of leakage on the node. Three earlier versions were
+simulated with decision_hold and rejected, because they took part in the
+regeneration:
+
+- A 0.15u/1u keeper from latch_tail straight to each decide node, gated by
+  the other decide node. It held at fast_hot, but at slow_cold it read every
+  slow decision after a fast one as fast: both keepers (3.6 uA each at ss,
+  against 13 uA in the input device) pulled both decide nodes up before the
+  input stage had acted, and the hold latch's previous state settled the
+  race. With 0.15u/8u the nominal corners passed, but one of eight fast_hot
+  samples read a -4.7 mV residue wrongly, because the keeper's gate coupled
+  the rise of latch_tail into both decide nodes.
+- The keeper on the latch nodes, still gated by the other decide node:
+  0.15u/4u failed five of eight fast_hot samples by the same coupling,
+  0.15u/0.13u four of eight (a strong keeper against an input device whose
+  gate the strobe kicks up by 0.5 V), 0.15u/2u one, and only 0.15u/0.5u and
+  0.15u/1u passed.
+
+With the gate taken from the keeper's own side, 0.15u/0.5u and 0.15u/4u
+both passed eight fast_hot samples, so the keeper's size no longer enters
+the decision. decision_hold with the mended comparator gave no wrong
+decision at tt, slow_cold and fast_hot, nor in eight fixed-seed mismatch
+samples at fast_hot and eight at slow_cold (``signoff sim
+signoff/willow_tick.toml decision_hold --samples 8``, one run each while
+designing).
+
+With the mend, the same eight-sample run of calibrate_slow at fast_hot ended
+every part between -0.02% and +1.29% (TRIM = 127 to 151, 59 to 61 periods;
+8,884 s of CPU for nine runs on a loaded machine). tdc_null's null errors
+and residual offset and comparator_loop's phase margin at tt, slow_cold and
+fast_hot did not move in the printed digits (null error 0.139%, 0.234% and
+-0.108% on the slow range, offset +-0.008 mV, phase margin 91.1, 91.0 and
+92.5 degrees).

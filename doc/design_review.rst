@@ -302,3 +302,9 @@ The table below lists every finding with its present state.
      - The array_row_tap fault of ``signoff run
        signoff/willow_tick.toml``, whose netlist is extracted without LVS;
        test_model_bench (``make test``).
+   * - R27
+     - At fast_hot the latch lost fast decisions during long strobes; three
+       of eight mismatch parts calibrated 37% to 39% fast.
+     - high
+     - Keeper on each latch node, gated by its own side (design note 32).
+     - decision_hold; function_mismatch_slow_hot.

@@ -66,6 +66,11 @@ T {0.3u: cross-coupled} 3110 658 0 0 0.2 0.2 {}
 T {0.3u: cross-coupled} 3110 838 0 0 0.2 0.2 {}
 T {min: reset while STB low} 2950 838 0 0 0.2 0.2 {}
 T {min: clears the pair drains} 2950 578 0 0 0.2 0.2 {}
+T {0.15u/4u: keeper, on once its side has won, so the winner's
+latch node stays up after its input device turns off} 2700 860 0 0 0.2 0.2 {}
+T {min: keeper gate} 2700 720 0 0 0.2 0.2 {}
+T {min: keeper gate} 3680 720 0 0 0.2 0.2 {}
+T {matches MKR} 3430 860 0 0 0.2 0.2 {}
 T {A lower sig2_out means INB below VB1 and sets decide_s.
 The NOR pair keeps DEC after STB falls.} 3800 1220 0 0 0.22 0.22 {}
 T {min: NOR set-reset latch} 3890 358 0 0 0.2 0.2 {}
@@ -120,6 +125,26 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2920 800 0 0 {name=MRR l=0.13u w=0.15u ng=1 m=1 m
 C {sg13g2_pr/sg13_lv_nmos.sym} 3580 800 0 0 {name=MRS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 540 0 0 {name=MRPR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3580 540 0 0 {name=MRPS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 620 2 1 {name=MKR l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 620 2 0 {name=MKS l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3000 620 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} 3480 620 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 3000 650 0 1 {name=l202 lab=latch_tail}
+C {lab_pin.sym} 3480 650 0 0 {name=l203 lab=latch_tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 590 0 0 {name=MPKR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 680 0 0 {name=MNKR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 590 0 1 {name=MPKS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 680 0 1 {name=MNKS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 560 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} 2880 590 0 1 {name=l205 lab=VDD}
+C {lab_pin.sym} 2880 680 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 2880 710 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 3620 560 0 0 {name=l208 lab=VDD}
+C {lab_pin.sym} 3620 590 0 0 {name=l209 lab=VDD}
+C {lab_pin.sym} 3620 680 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 3620 710 0 0 {name=l211 lab=VSS}
+C {lab_wire.sym} 2920 620 0 0 {name=l212 lab=keep_r}
+C {lab_wire.sym} 3560 620 0 0 {name=l213 lab=keep_s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3860 320 0 0 {name=MHA1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3860 440 0 0 {name=MHA2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3860 600 0 0 {name=MHA3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -370,6 +395,11 @@ N 3980 1050 4080 1050 {lab=dec_b}
 N 4080 1050 4080 1070 {lab=dec_b}
 N 2940 750 2940 770 {lab=decide_r}
 N 2940 750 3100 750 {lab=decide_r}
+N 2840 590 2840 680 {lab=decide_r}
+N 2840 680 2840 750 {lab=decide_r}
+N 2840 750 2940 750 {lab=decide_r}
+N 2880 620 2880 650 {lab=keep_r}
+N 2880 620 2960 620 {lab=keep_r}
 N 3100 650 3100 700 {lab=decide_r}
 N 3100 700 3100 750 {lab=decide_r}
 N 3100 700 3220 700 {lab=decide_r}
@@ -398,7 +428,12 @@ N 3400 750 3400 770 {lab=decide_s}
 N 3400 750 3600 750 {lab=decide_s}
 N 3600 750 3600 760 {lab=decide_s}
 N 3600 760 3600 770 {lab=decide_s}
-N 3600 760 3670 760 {lab=decide_s}
+N 3600 760 3660 760 {lab=decide_s}
+N 3660 760 3670 760 {lab=decide_s}
+N 3660 590 3660 680 {lab=decide_s}
+N 3660 680 3660 760 {lab=decide_s}
+N 3620 620 3620 650 {lab=keep_s}
+N 3520 620 3620 620 {lab=keep_s}
 N 3670 760 3670 800 {lab=decide_s}
 N 3670 800 3800 800 {lab=decide_s}
 N 3800 800 3800 1100 {lab=decide_s}
@@ -430,13 +465,17 @@ N 240 860 240 1010 {lab=input}
 N 240 860 380 860 {lab=input}
 N 380 630 380 860 {lab=input}
 N 380 860 510 860 {lab=input}
-N 2940 510 3020 510 {lab=latch_r}
+N 2940 510 3000 510 {lab=latch_r}
+N 3000 510 3020 510 {lab=latch_r}
+N 3000 510 3000 590 {lab=latch_r}
 N 3020 510 3100 510 {lab=latch_r}
 N 3100 470 3100 510 {lab=latch_r}
 N 3100 510 3100 590 {lab=latch_r}
 N 3400 470 3400 500 {lab=latch_s}
 N 3400 500 3400 590 {lab=latch_s}
-N 3400 500 3500 500 {lab=latch_s}
+N 3400 500 3480 500 {lab=latch_s}
+N 3480 500 3500 500 {lab=latch_s}
+N 3480 500 3480 590 {lab=latch_s}
 N 3500 500 3600 500 {lab=latch_s}
 N 3600 500 3600 510 {lab=latch_s}
 N 820 520 820 570 {lab=mirror}

@@ -46,15 +46,10 @@ simulator set-up of design notes 14 and 19. Every row of the circuit is met
 at every corner, and so are the rows of the error model; the rows of the
 logic flow are not built yet (signoff/pending).
 
-Two cases fail at fast_hot and are listed in signoff/pending. The
-comparator's latch does not hold a decision that finds the oscillator fast
-through a strobe of 15 us or more: in `decision_hold` two of three fast
-decisions were read as slow, and in a fixed-seed mismatch run of
-calibrate_slow at fast_hot three of eight parts ended 37% to 39% fast. The
-trim array steps by 5 to 6 mean steps at its major carries on the
-32.768 kHz range (`array_carries` in `signoff/osc_trim.toml`), a period
-gap of up to 2.05%, so a part whose target lies in it calibrates more than
-2% fast.
+One case fails at fast_hot and is listed in signoff/pending. The trim
+array steps by 5 to 6 mean steps at its major carries on the 32.768 kHz
+range (`array_carries` in `signoff/osc_trim.toml`), a period gap of up to
+2.05%, so a part whose target lies in it can calibrate more than 2% fast.
 
 The table below gives the rows of the specification.
 
