@@ -130,10 +130,10 @@ proc core::where {node} {
 
 # One generator call; the device is moved so that its gate centre (or its
 # left contact) lands on x y. Returns the contact and gate pad centres.
-proc core::mos {name type w l x y {rotated 0} {pad top} {anchor centre}} {
+proc core::mos {name type w l x y {rotated 0} {pad top} {anchor centre} {oxide lv}} {
     box values 0 0 0 0
     set top [expr {$pad eq "top"}]
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 guard 0 \
+    magic::gencell sg13g2::sg13_${oxide}_$type $name w $w l $l nf 1 m 1 guard 0 \
         topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0
     if {$rotated} {rotate 90}
 
@@ -657,7 +657,9 @@ namespace eval strip {
     variable c 12.0                         ;# x of the strip's stacks (v = 0)
     # v of the cell's features
     variable vss  {0.45 1.05}               ;# VSS rail (metal1 and tie)
-    variable vn   1.58                      ;# NMOS centre, rail + 0.38 + 0.15
+    # The generator's thick-oxide marker reaches 0.75 um either side of the
+    # switch's centre and must keep 0.27 um from the tie's Activ (TGO.b).
+    variable vn   2.0                       ;# NMOS centre
     variable yvn  2.4                       ;# NMOS via row
     variable yvp  3.2                       ;# PMOS via row and TNODE line
     variable vp   4.02                      ;# PMOS centre
@@ -718,7 +720,9 @@ proc strip::mos {name type u v} {
     set towards [expr {$type eq "nmos" ? "top" : "bottom"}]
     if {$rotated} { set towards [expr {$towards eq "top" ? "bottom" : "top"}] }
     lassign [xy $u $v] x y
-    set points [core::mos $name $type 0.15 0.13 $x $y $rotated $towards]
+    # oxide, w and l of the switch and the keeper
+    lassign [dict get {nmos {hv 0.15 0.45} pmos {lv 0.15 0.13}} $type] oxide w l
+    set points [core::mos $name $type $w $l $x $y $rotated $towards centre $oxide]
     set contacts {}
     foreach key {D S} { lappend contacts [uv {*}[dict get $points $key]] }
     set contacts [lsort -real -index 0 $contacts]

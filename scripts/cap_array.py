@@ -13,8 +13,8 @@ UNIT_SIDE   = "1.3e-6"                      # 2.74 fF with the fringe term
 # Segments are the rows of 32 units and the islands of the mixed row.
 SEGMENTS    = {8: [32] * 8, 7: [32] * 4, 6: [32] * 2, 5: [32],
                4: [8, 8], 3: [4, 4], 2: [2, 2], 1: [1, 1], 0: [1]}
-SWITCH_W    = "0.15u"       # a 32-unit row (90 fF) settles through about
-SWITCH_L    = "0.13u"       # 20 kohm in 2 ns, 0.05% of the fast period
+SWITCH_W    = "0.15u"       # thick oxide: under 1 fA off at fast_hot, against
+SWITCH_L    = "0.45u"       # 0.19 nA thin; about 50 kohm on at slow_cold
 KEEPER_W    = "0.15u"       # only holds an idle bottom plate at TNODE
 KEEPER_L    = "0.13u"
 
@@ -34,7 +34,7 @@ def netlist():
         lines.append(f"* bit {bit}: {2 ** bit} units in {len(SEGMENTS[bit])} segments")
         for index, size in enumerate(SEGMENTS[bit]):
             bottom = f"BOT{bit}_{index}"
-            lines.append(f"XMsw{bit}_{index} {bottom} TRIM{bit} VSS VSS sg13_lv_nmos "
+            lines.append(f"XMsw{bit}_{index} {bottom} TRIM{bit} VSS VSS sg13_hv_nmos "
                          f"w={SWITCH_W} l={SWITCH_L} ng=1 m=1")
             lines.append(f"XMkp{bit}_{index} {bottom} TRIM{bit} TNODE VDD sg13_lv_pmos "
                          f"w={KEEPER_W} l={KEEPER_L} ng=1 m=1")

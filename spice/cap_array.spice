@@ -4,7 +4,7 @@
 * =============================================================================
 .subckt cap_array TNODE TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 * bit 8: 256 units in 8 segments
-XMsw8_0 BOT8_0 TRIM8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw8_0 BOT8_0 TRIM8 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp8_0 BOT8_0 TRIM8 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC8_0_0 TNODE BOT8_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_0_1 TNODE BOT8_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -38,7 +38,7 @@ XC8_0_28 TNODE BOT8_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_0_29 TNODE BOT8_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_0_30 TNODE BOT8_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_0_31 TNODE BOT8_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw8_1 BOT8_1 TRIM8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw8_1 BOT8_1 TRIM8 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp8_1 BOT8_1 TRIM8 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC8_1_0 TNODE BOT8_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_1_1 TNODE BOT8_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -72,7 +72,7 @@ XC8_1_28 TNODE BOT8_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_1_29 TNODE BOT8_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_1_30 TNODE BOT8_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_1_31 TNODE BOT8_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw8_2 BOT8_2 TRIM8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw8_2 BOT8_2 TRIM8 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp8_2 BOT8_2 TRIM8 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC8_2_0 TNODE BOT8_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_2_1 TNODE BOT8_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -106,7 +106,7 @@ XC8_2_28 TNODE BOT8_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_2_29 TNODE BOT8_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_2_30 TNODE BOT8_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_2_31 TNODE BOT8_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw8_3 BOT8_3 TRIM8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw8_3 BOT8_3 TRIM8 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp8_3 BOT8_3 TRIM8 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC8_3_0 TNODE BOT8_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_3_1 TNODE BOT8_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -140,7 +140,7 @@ XC8_3_28 TNODE BOT8_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_3_29 TNODE BOT8_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_3_30 TNODE BOT8_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_3_31 TNODE BOT8_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw8_4 BOT8_4 TRIM8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw8_4 BOT8_4 TRIM8 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp8_4 BOT8_4 TRIM8 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC8_4_0 TNODE BOT8_4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_4_1 TNODE BOT8_4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -174,7 +174,7 @@ XC8_4_28 TNODE BOT8_4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_4_29 TNODE BOT8_4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_4_30 TNODE BOT8_4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_4_31 TNODE BOT8_4 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw8_5 BOT8_5 TRIM8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw8_5 BOT8_5 TRIM8 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp8_5 BOT8_5 TRIM8 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC8_5_0 TNODE BOT8_5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_5_1 TNODE BOT8_5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -208,7 +208,7 @@ XC8_5_28 TNODE BOT8_5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_5_29 TNODE BOT8_5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_5_30 TNODE BOT8_5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_5_31 TNODE BOT8_5 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw8_6 BOT8_6 TRIM8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw8_6 BOT8_6 TRIM8 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp8_6 BOT8_6 TRIM8 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC8_6_0 TNODE BOT8_6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_6_1 TNODE BOT8_6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -242,7 +242,7 @@ XC8_6_28 TNODE BOT8_6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_6_29 TNODE BOT8_6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_6_30 TNODE BOT8_6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_6_31 TNODE BOT8_6 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw8_7 BOT8_7 TRIM8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw8_7 BOT8_7 TRIM8 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp8_7 BOT8_7 TRIM8 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC8_7_0 TNODE BOT8_7 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_7_1 TNODE BOT8_7 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -277,7 +277,7 @@ XC8_7_29 TNODE BOT8_7 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_7_30 TNODE BOT8_7 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC8_7_31 TNODE BOT8_7 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 7: 128 units in 4 segments
-XMsw7_0 BOT7_0 TRIM7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw7_0 BOT7_0 TRIM7 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp7_0 BOT7_0 TRIM7 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC7_0_0 TNODE BOT7_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_0_1 TNODE BOT7_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -311,7 +311,7 @@ XC7_0_28 TNODE BOT7_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_0_29 TNODE BOT7_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_0_30 TNODE BOT7_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_0_31 TNODE BOT7_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw7_1 BOT7_1 TRIM7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw7_1 BOT7_1 TRIM7 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp7_1 BOT7_1 TRIM7 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC7_1_0 TNODE BOT7_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_1_1 TNODE BOT7_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -345,7 +345,7 @@ XC7_1_28 TNODE BOT7_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_1_29 TNODE BOT7_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_1_30 TNODE BOT7_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_1_31 TNODE BOT7_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw7_2 BOT7_2 TRIM7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw7_2 BOT7_2 TRIM7 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp7_2 BOT7_2 TRIM7 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC7_2_0 TNODE BOT7_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_2_1 TNODE BOT7_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -379,7 +379,7 @@ XC7_2_28 TNODE BOT7_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_2_29 TNODE BOT7_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_2_30 TNODE BOT7_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_2_31 TNODE BOT7_2 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw7_3 BOT7_3 TRIM7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw7_3 BOT7_3 TRIM7 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp7_3 BOT7_3 TRIM7 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC7_3_0 TNODE BOT7_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_3_1 TNODE BOT7_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -414,7 +414,7 @@ XC7_3_29 TNODE BOT7_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_3_30 TNODE BOT7_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC7_3_31 TNODE BOT7_3 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 6: 64 units in 2 segments
-XMsw6_0 BOT6_0 TRIM6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw6_0 BOT6_0 TRIM6 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp6_0 BOT6_0 TRIM6 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC6_0_0 TNODE BOT6_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC6_0_1 TNODE BOT6_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -448,7 +448,7 @@ XC6_0_28 TNODE BOT6_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC6_0_29 TNODE BOT6_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC6_0_30 TNODE BOT6_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC6_0_31 TNODE BOT6_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw6_1 BOT6_1 TRIM6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw6_1 BOT6_1 TRIM6 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp6_1 BOT6_1 TRIM6 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC6_1_0 TNODE BOT6_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC6_1_1 TNODE BOT6_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -483,7 +483,7 @@ XC6_1_29 TNODE BOT6_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC6_1_30 TNODE BOT6_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC6_1_31 TNODE BOT6_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 5: 32 units in 1 segments
-XMsw5_0 BOT5_0 TRIM5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw5_0 BOT5_0 TRIM5 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp5_0 BOT5_0 TRIM5 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC5_0_0 TNODE BOT5_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC5_0_1 TNODE BOT5_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -518,7 +518,7 @@ XC5_0_29 TNODE BOT5_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC5_0_30 TNODE BOT5_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC5_0_31 TNODE BOT5_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 4: 16 units in 2 segments
-XMsw4_0 BOT4_0 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw4_0 BOT4_0 TRIM4 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp4_0 BOT4_0 TRIM4 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC4_0_0 TNODE BOT4_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC4_0_1 TNODE BOT4_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -528,7 +528,7 @@ XC4_0_4 TNODE BOT4_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC4_0_5 TNODE BOT4_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC4_0_6 TNODE BOT4_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC4_0_7 TNODE BOT4_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw4_1 BOT4_1 TRIM4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw4_1 BOT4_1 TRIM4 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp4_1 BOT4_1 TRIM4 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC4_1_0 TNODE BOT4_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC4_1_1 TNODE BOT4_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
@@ -539,36 +539,36 @@ XC4_1_5 TNODE BOT4_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC4_1_6 TNODE BOT4_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC4_1_7 TNODE BOT4_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 3: 8 units in 2 segments
-XMsw3_0 BOT3_0 TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw3_0 BOT3_0 TRIM3 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp3_0 BOT3_0 TRIM3 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC3_0_0 TNODE BOT3_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC3_0_1 TNODE BOT3_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC3_0_2 TNODE BOT3_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC3_0_3 TNODE BOT3_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw3_1 BOT3_1 TRIM3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw3_1 BOT3_1 TRIM3 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp3_1 BOT3_1 TRIM3 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC3_1_0 TNODE BOT3_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC3_1_1 TNODE BOT3_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC3_1_2 TNODE BOT3_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC3_1_3 TNODE BOT3_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 2: 4 units in 2 segments
-XMsw2_0 BOT2_0 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw2_0 BOT2_0 TRIM2 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp2_0 BOT2_0 TRIM2 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC2_0_0 TNODE BOT2_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC2_0_1 TNODE BOT2_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw2_1 BOT2_1 TRIM2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw2_1 BOT2_1 TRIM2 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp2_1 BOT2_1 TRIM2 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC2_1_0 TNODE BOT2_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 XC2_1_1 TNODE BOT2_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 1: 2 units in 2 segments
-XMsw1_0 BOT1_0 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw1_0 BOT1_0 TRIM1 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp1_0 BOT1_0 TRIM1 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC1_0_0 TNODE BOT1_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
-XMsw1_1 BOT1_1 TRIM1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw1_1 BOT1_1 TRIM1 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp1_1 BOT1_1 TRIM1 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC1_1_0 TNODE BOT1_1 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 * bit 0: 1 units in 1 segments
-XMsw0_0 BOT0_0 TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMsw0_0 BOT0_0 TRIM0 VSS VSS sg13_hv_nmos w=0.15u l=0.45u ng=1 m=1
 XMkp0_0 BOT0_0 TRIM0 TNODE VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XC0_0_0 TNODE BOT0_0 cap_cmim w=1.3e-6 l=1.3e-6 m=1
 .ends cap_array
