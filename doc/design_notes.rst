@@ -1279,3 +1279,48 @@ and residual offset and comparator_loop's phase margin at tt, slow_cold and
 fast_hot did not move in the printed digits (null error 0.139%, 0.234% and
 -0.108% on the slow range, offset +-0.008 mV, phase margin 91.1, 91.0 and
 92.5 degrees).
+
+33 Switch leakage widened the array's carry steps at fast_hot
+=============================================================
+
+On the 32.768 kHz range at fast_hot, ``benches/array_carries.sp`` on the
+extracted osc_trim of commit a91a6da stepped by 5.15, 5.59 and 5.73 mean
+steps at the carries into bits 6, 7 and 8, period gaps of 2.05%, 1.77% and
+1.29%. A target inside the first gap calibrates more than 2% fast. At tt
+the same carries step by about 2 mean steps.
+
+An idle segment's bottom plate follows TNODE through its keeper, so the off
+switch, an sg13_lv_nmos of 0.15u/0.13u, holds about TNODE's voltage across
+it. At ff and 70 C one such device leaks 0.19 nA at 0.5 V (operating point
+of one device), drawn from TNODE. The load comes with every segment and
+does not scale with the bit, and bits 0 to 6 have twelve segments against
+the four of bit 7. On the schematic of osc_trim at fast_hot, replacing only
+the switches by sg13_hv_nmos of 0.15u/0.45u took the steps from 5.35, 5.87
+and 6.18 to 1.96, 1.95 and 1.91 mean steps, and the largest gap from 2.22%
+to 0.83% (``signoff sim signoff/osc_trim.toml array_carries --schematic``,
+one run each). A longer thin-oxide switch is no cure: at l = 1u the same
+operating point gave 3.1 nA, because the halo implants raise the threshold
+of the short device.
+
+Every segment switch is now an sg13_hv_nmos of 0.15u/0.45u, in the
+schematic (``scripts/cap_array.py``) and in the layout. Off at fast_hot it
+leaks under 1 fA, and on at ss, 0 C with 1.08 V on its gate it is about
+50 kohm, ample for a static switch. Magic's generator draws the thick-oxide
+marker 0.75 um either side of the device's centre, and TGO.b keeps it
+0.27 um from the VSS tie, so the switch moved from 1.58 to 2.0 um from the
+strip's edge inside the same cell frame. The block's area is unchanged.
+
+``signoff run signoff/osc_trim.toml`` on the changed block (DRC 0, LVS
+match, planted fault caught) gave array_span 3.853, 3.922 and 3.808 at tt,
+slow_cold and fast_hot, and the carry steps below (mean steps, period gap).
+
+==================  ==============  ==============  ==============
+Corner              63 to 64        127 to 128      255 to 256
+==================  ==============  ==============  ==============
+tt                  1.61, 0.66%     1.62, 0.52%     1.06, 0.24%
+slow_cold           1.57, 0.66%     1.73, 0.57%     1.33, 0.31%
+fast_hot            1.69, 0.69%     1.68, 0.54%     1.40, 0.32%
+fast_hot, sample 1  1.69, 0.69%     1.68, 0.54%     1.53, 0.35%
+fast_hot, sample 2  1.63, 0.66%     1.66, 0.53%     1.37, 0.31%
+fast_hot, sample 3  1.77, 0.71%     1.64, 0.52%     1.44, 0.33%
+==================  ==============  ==============  ==============

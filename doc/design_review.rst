@@ -308,3 +308,9 @@ The table below lists every finding with its present state.
      - high
      - Keeper on each latch node, gated by its own side (design note 32).
      - decision_hold; function_mismatch_slow_hot.
+   * - R28
+     - At fast_hot each idle array segment's switch leaked 0.19 nA from
+       TNODE, so the carries stepped 5 to 6 mean steps, gaps up to 2.05%.
+     - high
+     - Thick-oxide switches (design note 33).
+     - array_carries; function_mismatch_slow_hot.

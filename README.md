@@ -46,11 +46,6 @@ simulator set-up of design notes 14 and 19. Every row of the circuit is met
 at every corner, and so are the rows of the error model; the rows of the
 logic flow are not built yet (signoff/pending).
 
-One case fails at fast_hot and is listed in signoff/pending. The trim
-array steps by 5 to 6 mean steps at its major carries on the 32.768 kHz
-range (`array_carries` in `signoff/osc_trim.toml`), a period gap of up to
-2.05%, so a part whose target lies in it can calibrate more than 2% fast.
-
 The table below gives the rows of the specification.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
