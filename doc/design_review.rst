@@ -314,3 +314,9 @@ The table below lists every finding with its present state.
      - high
      - Thick-oxide switches (design note 33).
      - array_carries; function_mismatch_slow_hot.
+   * - R29
+     - The README left out the pin rules that the design relies on, and its
+       start-up and power rows did not state their conditions.
+     - low
+     - A pin table with the rules; conditions beside both rows.
+     - Documents only.

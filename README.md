@@ -28,6 +28,28 @@ oscillator and the static logic draw current.
                        └──────────────────┘  └─────────────┘<── TWIN
 ```
 
+The IP has one supply domain, and every input is a CMOS level on VDD. The
+table below gives each pin and the rules that the design relies on.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| EN | input | high runs the IP; low stops it and resets the logic (TRIM to TRIM_PRESET, DONE low). Must be low while VDD ramps, because the logic has no other reset |
+| RANGE | input | low for 32.768 kHz, high for 262.144 kHz |
+| CAL_REQ | input | a rising edge starts one calibration |
+| TWIN | input | square wave whose high and low phases each last exactly T_int, two target periods. It must run for the whole calibration, because each of the nine decisions takes a window of its own |
+| CLK | output | oscillator clock. While DONE is low during a calibration it runs at each trial word, so it holds its calibrated frequency only while DONE is high |
+| TRIM[8:0] | output | trim word, 0 is the fastest |
+| DONE | output | high once a calibration has finished on the present RANGE |
+
+Two ways of driving the pins are known to fail. With EN held high while
+VDD ramps (EN tied to VDD), the logic's flops can start in a state that
+stays busy: CAL_REQ is ignored, DONE never rises and the sensing path stays
+on. This was seen in one of 200 drawn power-up states of cal_logic with EN
+high from power-up, with busy high, armed, reset_phase, flip and compare
+low and RANGE unchanged. A single window pulse per request in place of the
+square wave ends each calibration in the timeout, with the old trim word.
+
 ## Results
 
 osc_trim, the oscillator core with its trim array, is drawn, and every bench
@@ -58,8 +80,8 @@ The table below gives the rows of the specification.
 | Periods, request to DONE, 262.144 kHz | at most 96 | 60 | 61 | 57 | calibrate_fast |
 | Supply power after DONE, 32.768 kHz | at most 0.6 uW at tt | 0.36 uW | 0.22 uW | 0.78 uW | calibrate_slow |
 | Supply power after DONE, 262.144 kHz | at most 1.6 uW at tt | 0.74 uW | 0.42 uW | 1.52 uW | calibrate_fast |
-| Start-up, 32.768 kHz | at most 1000 us | 33.5 us | 39.4 us | 31.4 us | startup |
-| Start-up, 262.144 kHz | at most 1000 us | 25.4 us | 30.0 us | 23.8 us | startup |
+| Start-up after the supply ramp, 32.768 kHz | at most 1000 us | 33.5 us | 39.4 us | 31.4 us | startup |
+| Start-up after the supply ramp, 262.144 kHz | at most 1000 us | 25.4 us | 30.0 us | 23.8 us | startup |
 | Reference settling | at most 300 us | 54.5 us | 61.1 us | 50.4 us | ref_startup |
 | Comparator phase margin | at least 60 deg | 91.1 deg | 91.0 deg | 92.5 deg | comparator_loop |
 | Mismatch, 5 samples at tt, 32.768 kHz | within 2% | -0.13% to +0.09% | | | calibrate_slow |
@@ -69,6 +91,12 @@ The table below gives the rows of the specification.
 | Model against transistors, 32.768 kHz | within 0.5% | -0.14% | | | agreement |
 | Model against transistors, 262.144 kHz | within 0.5% | +0.25% | | | agreement |
 | Logic flow | | not built | | | |
+
+The start-up rows are counted from the end of a 100 us supply ramp, with EN
+raised 10 us after it. The supply power after DONE holds the analog blocks
+and the kit buffers around the logic, with CLK loaded by one sg13g2_buf_1
+and 20 fF. The calibration logic's own cells are not in it, because they
+run as a code model and are not synthesised yet.
 
 The block benches below have no limits of their own and measure what the
 budgets assume. The fast/slow period ratio misses the plan's +5% and -2%
